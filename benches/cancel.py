@@ -1,0 +1,24 @@
+import math
+import os
+import sys
+
+from gerlna import trim
+from gerlna.bench import Amplifier, corner_from_environment, print_figures
+from gerlna.measure import in_phase
+
+corner = corner_from_environment()
+with Amplifier("gerlna trim at the corner, then the injected-current response against the cancelling input grounded",
+               corner, folder=os.environ.get("SIGNOFF_DIR")) as amplifier:
+    result = trim.trim(amplifier)
+    responses = dict(result.responses)
+    direction = responses[0] - responses[15]
+    signs = {code: math.copysign(1, in_phase(responses[code], direction)) for code in (0, 15)}
+    print_figures({"code": result.code, "sign_code0": signs[0], "sign_code15": signs[15]})
+    if result.out_of_range:
+        sys.exit(f"no null in range: codes 0 and 15 give the same sign, and the search stopped at code {result.code}")
+
+    trimmed = amplifier.injected_response()
+    amplifier.cancel_input(grounded=True)
+    reference = amplifier.injected_response()
+
+print_figures({"rejection_db": 20 * math.log10(abs(reference) / abs(trimmed))})

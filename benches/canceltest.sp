@@ -1,0 +1,38 @@
+* gerlna cancellation test, adder gate opened from the inverter against connected
+.include fixture.spi
+
+* MACRO WITH A LINK FROM Y TO THE ADDER
+xmatch in y in vdd 0 lna_match
+xcancel in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
+xadder yadd out vg3 vdd 0 lna_adder
+xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
+xinject test_in test_en y vdd 0 lna_inject
+cw_in in 0 30f
+cw_y y 0 20f
+cw_out out 0 30f
+rlink y yadd 1m noisy=0
+rfloat yadd 0 1g noisy=0
+
+* EMF SOURCE AND ELECTRODE COUPLING
+vs src 0 dc 0 ac 1
+rs src inx 400 noisy=0
+cblk inx in 1n
+
+.control
+* CONNECTED
+noise v(out) vs dec 20 10meg 100meg
+setplot noise1
+let nf_connected = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*400))
+let nf_connected_db = vecmax(nf_connected)
+
+* OPENED
+alter rlink 1e12
+noise v(out) vs dec 20 10meg 100meg
+setplot noise3
+let nf_open = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*400))
+let nf_open_db = vecmax(nf_open)
+let improvement_db = vecmin(nf_open - noise1.nf_connected)
+let nf_connected_db = noise1.nf_connected_db
+print nf_connected_db nf_open_db improvement_db
+.endc
+.end

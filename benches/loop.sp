@@ -1,0 +1,54 @@
+* gerlna matching-loop gain by double injection, input open
+.include fixture.spi
+
+* MACRO WITH THE LOOP BROKEN AT FB
+* Same wiring as gerlna, except that the feedback port meets the input through the injection probe.
+xmatch in y fb vdd 0 lna_match
+xcancel in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
+xadder y out vg3 vdd 0 lna_adder
+xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
+xinject test_in test_en y vdd 0 lna_inject
+cw_in in 0 30f
+cw_y y 0 20f
+cw_out out 0 30f
+
+* PROBE
+* The electrode is unplugged, so only its 1 nF coupling capacitor hangs on the input.
+vz in fb dc 0 ac 0
+iz 0 in dc 0 ac 0 pulse(0 10u 10n 0.2n 0.2n 1 2)
+cblk in inx 1n
+rleak inx 0 1g
+
+.control
+* VOLTAGE INJECTION
+alter vz ac = 1
+ac dec 40 100k 10g
+let tv = -v(fb)/v(in)
+
+* CURRENT INJECTION
+alter vz ac = 0
+alter iz ac = 1
+ac dec 40 100k 10g
+let ti = i(vz)/(1 - i(vz))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac unity_hz when loop_db=0 fall=last
+meas ac phase_deg find loop_deg at=unity_hz
+let phase_margin_deg = 180 + phase_deg
+let dc_gain_db = loop_db[0]
+
+* STEP WITH THE LOOP CLOSED
+alter iz ac = 0
+tran 0.02n 120n
+meas tran y_before find v(y) at=9n
+meas tran y_after avg v(y) from=100n to=120n
+meas tran y_low min v(y) from=10n to=120n
+meas tran y_high max v(y) from=10n to=120n
+let y_step = y_after - y_before
+let step_overshoot_pct = 100*((y_step lt 0)*(y_after - y_low) + (y_step gt 0)*(y_high - y_after))/abs(y_step)
+let phase_margin_deg = ac2.phase_margin_deg
+let dc_gain_db = ac2.dc_gain_db
+print phase_margin_deg dc_gain_db step_overshoot_pct
+.endc
+.end

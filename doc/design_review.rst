@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan. They worked cases by hand with the kit's figures and
+simulated nothing. Each case below that held against the plan was fixed in the
+plan or in the circuit, and no limit was eased. The last column names the row,
+bench or test that now covers it. Rows are the locked rows of
+``signoff/gerlna.limits.toml``; benches are under ``benches/``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case in the first plan
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain at slow_hot and 100 MHz fell to 12.4 to 13.8 dB once gmb3, gds2,
+       the Mb2 output conductance and its drain capacitance were counted.
+     - high
+     - Full output conductance budgeted, Rf raised, M2 cascoded (the
+       simulated gds2 alone was 4 mS, so the gds2 target could not be met by
+       length), long-L Mb2 with an AC-grounded gate.
+     - ``gain`` row at every corner; ``outg`` bench prints each conductance at
+       out.
+   * - 2
+     - I(M3) was the small difference of two 2 mA mirrors, so mirror mismatch
+       reached the cancelling ratio about eight times over.
+     - high
+     - A servo sets the output level to the source of an M3 replica, which
+       fixes I(M3); the DAC acts on I(M2) alone.
+     - ``cancellation`` row (20 samples a corner); ``biasmatch`` bench over
+       mismatch samples; ``servo_stability`` row.
+   * - 3
+     - The trim range and step could not both hold: a slow_hot instance landed
+       at code 15 with 19.3 dB of rejection.
+     - high
+     - DAC law I(M2) = I0 (0.6 + 0.05 code), largest step of A under 6%; the
+       procedure flags a part whose codes 0 and 15 give the same sign.
+     - ``cancel`` bench fails an instance with no null in range;
+       ``tests/test_trim.py`` runs the search on synthetic A(code) laws.
+   * - 4
+     - Mb2's gate took vbp2 unfiltered, so the bias chain noise reached out
+       multiplied by the mirror ratio squared.
+     - high
+     - Mb2's gate is low-pass filtered (rhigh and cap_cmim to vdd).
+     - ``nf`` row.
+   * - 5
+     - NF was budgeted at 30 MHz only; at 10 MHz the Rb2 noise and flicker
+       broke 3.0 dB at slow_hot.
+     - high
+     - NF is taken over 10 to 100 MHz everywhere; large Cc2 and Rb2.
+     - ``nf`` row over 10 to 100 MHz; ``nf_1mhz`` stretch row printed.
+   * - 6
+     - With the input open the matching loop had two poles and a loop gain of
+       10 to 20, so a phase margin near 25 to 31 degrees.
+     - high
+     - Cf across Rf; loop gain by double injection at fb.
+     - ``stability`` row (``loop`` bench, Tian's method); its step response
+       with the input open.
+   * - 7
+     - The noise model left out Mb2, its filter, Rb2 and the output
+       conductance, which is worth 0.2 to 0.4 dB.
+     - high
+     - The model carries each term, with coefficients from block simulations.
+     - ``model_agreement`` row (pending: the model is not built yet).
+   * - 8
+     - No bench checked the code found in a transient, and a search that
+       waited too little after a code change was never exercised.
+     - medium
+     - Waits of at least 10 us; the function bench prints its gain only when
+       its code agrees with the operating-point search within one step and
+       the flag is clear.
+     - ``function_typical`` and ``function`` rows (``job`` bench).
+   * - 9
+     - CPU time was low by a factor of two to four, and a reset between steps
+       could draw a new mismatch instance.
+     - medium
+     - 30 MHz sources off while settling, codes set by alter on the trim
+       sources, the time of one search recorded.
+     - CI run time recorded in ``doc/runtime.rst``; ``tests/test_ngspice.py``
+       shows that one session keeps its mismatch across alter.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A tester cable adds about 10 ns, 108 degrees at 30 MHz, which inverts
+       every sign of the search; the part is reported at code 0 with the flag
+       clear and about 9 dB of rejection.
+     - high
+     - The in-phase reference is the response at code 0 minus that at code
+       15, both already measured for the flag, so the injected current's own
+       phase no longer matters.
+     - ``tests/test_trim.py`` runs the search with delays from zero to one
+       full period.
+   * - S2
+     - One servo-driven Mb2 needs a loop gain near 150; with a 100 kHz unity
+       gain its filter can't slew at power-up or after a code step in time.
+     - high
+     - Mb2 is split: the main device mirrors a current that tracks the DAC
+       through a fast filter, and the servo drives only a small parallel PMOS.
+     - ``startup`` row at every corner; ``servo_stability`` row; ``job``
+       bench with the real 10 us waits.
+   * - S3
+     - The input had no DC block, so a ground-referenced electrode pulls X to
+       0.09 V and turns the matching stage off.
+     - high
+     - An external 1 nF series capacitor between the electrode and ``in`` is
+       part of the application and of every bench with a source.
+     - Every bench that drives ``in``; the datasheet's port table.
+   * - S4
+     - Only leaf blocks were to be laid out, with M2 and its reference, and
+       M3 and its replica, in separate cells, so the matched pairs and the
+       routing between blocks were never drawn or extracted.
+     - high
+     - The whole macro is to be drawn as one top cell with the matched pairs
+       in shared arrays, and the rows simulated on its extraction.
+     - Not built yet: listed in ``signoff/pending``.

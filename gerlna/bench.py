@@ -1,0 +1,321 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from gerlna import measure, trim
+from gerlna.ngspice import Schedule, Session, SimulationError, corner_header
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject")
+BITS = 4
+TONE = 30e6
+PRODUCTION = {"vdd": 1.2, "temp": 27.0}
+BAND = (10e6, 100e6)
+SOURCE_RESISTANCE = 400.0
+
+# One pin of the macro and its bench wiring, so a bench can open the link from Y to the adder or ground
+# the cancelling stage's input without a second copy of the top level.
+MACRO = """* MACRO
+xmatch in y in vdd 0 lna_match
+xcancel cancel_in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
+xadder adder_in out vg3 vdd 0 lna_adder
+xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
+xinject test_in test_en y vdd 0 lna_inject
+cw_in in 0 30f
+cw_y y 0 20f
+cw_out out 0 30f
+rcancel_link in cancel_in 1m noisy=0
+rcancel_ground cancel_in 0 1e12 noisy=0
+radder_link y adder_in 1m noisy=0
+radder_ground adder_in 0 1e12 noisy=0
+"""
+
+ELECTRODE = """* EMF SOURCE AND ELECTRODE COUPLING
+vemf_level emf_level 0 0
+bemf emf 0 v=v(emf_level)*sin(2*pi*30e6*time)
+vs src emf dc 0 ac 1
+rs src inx 400
+cblk inx in 1n
+"""
+
+
+def cells():
+    """The leaf cells: the sign-off tool's netlist when it runs the bench, else the project's schematics."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        if not Path(netlist).is_file():
+            raise SimulationError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
+        return f'.include "{netlist}"\n'
+    return "".join(f'.include "{ROOT}/netlist/{cell}.spice"\n' for cell in CELLS)
+
+
+def deck(title, corner, body):
+    fixture = (ROOT / "benches/fixture.spi").read_text()
+    return f"* {title}\n{corner_header(**corner)}{cells()}{fixture}\n{body}\n.end\n"
+
+
+def corner_from_environment():
+    """Corner of a sign-off run, or typical when the bench runs by hand."""
+    def value(name, default):
+        return os.environ.get(f"SIGNOFF_{name.upper()}") or default
+
+    seed = value("seed", None)
+    return {"process": value("process", "tt"), "vdd": float(value("vdd", 1.2)), "temp": float(value("temp", 27)),
+            "res": value("res", "typ"), "cap": value("cap", "typ"), "seed": int(seed) if seed else None}
+
+
+def code_levels(code, vdd):
+    if not 0 <= code < 1 << BITS:
+        raise ValueError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+    return {f"vt{bit}": vdd * (code >> bit & 1) for bit in range(BITS)}
+
+
+class Amplifier:
+    """One mismatch sample of the macro in one ngspice session, with its bench around it."""
+
+    def __init__(self, title, corner, folder=None):
+        self.corner = corner
+        self.session = Session(deck(title, corner, MACRO + ELECTRODE), folder=folder, name="amplifier")
+        self.vdd = corner["vdd"]
+        self.temp = corner["temp"]
+        self.code = 8
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def conditions(self, vdd, temp):
+        """Supply and temperature of the analyses that follow; the trim pins follow the supply."""
+        self.vdd, self.temp = vdd, temp
+        self.session.command(f"option temp={temp!r}")
+        self.session.alter("vdd", dc=vdd)
+        self.set_code(self.code)
+
+    def set_code(self, code):
+        self.code = code
+        for source, level in code_levels(code, self.vdd).items():
+            self.session.alter(source, dc=level)
+
+    def set_test(self, enabled):
+        self.session.alter("ven", dc=self.vdd if enabled else 0.0)
+
+    def cancel_input(self, grounded):
+        """Ground the cancelling stage's input for the reference of the rejection, or link it to X."""
+        self.session.alter("rcancel_link", 1e12 if grounded else 1e-3)
+        self.session.alter("rcancel_ground", 1e-3 if grounded else 1e12)
+
+    # TRIM TESTER, ONE OPERATING POINT PER STEP
+    # Each capture starts from the operating point at the new code, which is the limit of a long wait.
+
+    def wait(self, seconds):
+        pass
+
+    def capture(self, periods=20, skip=4, level=0.1):
+        self.session.alter("vinj_level", dc=level)
+        try:
+            stop = (periods + skip) / TONE
+            self.session.tran(0.1e-9, stop, max_step=0.2e-9)
+            time = self.session.vector("time")
+            keep = time >= skip / TONE
+            injected = self.session.vector("v(inj)")
+            output = self.session.vector("v(out)")
+        finally:
+            self.session.alter("vinj_level", dc=0.0)
+        return time[keep], injected[keep], output[keep]
+
+    def production_trim(self):
+        self.conditions(**PRODUCTION)
+        return trim.trim(self)
+
+    # SMALL-SIGNAL FIGURES
+
+    def small_signal(self, points=20):
+        self.session.ac(BAND[0], BAND[1], points)
+        frequency = np.real(self.session.vector("frequency"))
+        gain = measure.gain_db(self.session.vector("v(out)"), self.session.vector("v(src)"))
+        current = (self.session.vector("v(src)") - self.session.vector("v(inx)")) / SOURCE_RESISTANCE
+        s11 = measure.s11_from_ac(self.session.vector("v(inx)"), current, SOURCE_RESISTANCE)
+        return frequency, gain, s11
+
+    def noise_figure(self, start, stop, points=20, variation="dec"):
+        plot = self.session.noise("v(out)", "vs", start, stop, points, variation)
+        frequency = np.real(self.session.vector(f"{plot}.frequency"))
+        density = np.real(self.session.vector(f"{plot}.inoise_spectrum"))
+        return frequency, measure.noise_figure_db(density, SOURCE_RESISTANCE, self.temp)
+
+    def injected_response(self):
+        """Output over the injected test current at 30 MHz, by AC, with the test port enabled."""
+        self.set_test(True)
+        self.session.alter("vinj", acmag=1.0)
+        self.session.alter("vs", acmag=0.0)
+        try:
+            self.session.ac(TONE, TONE, 1, "lin")
+            current = (self.session.vector("v(inj)") - self.session.vector("v(test_in)")) / 10e3
+            return complex(self.session.vector("v(out)")[0] / current[0])
+        finally:
+            self.session.alter("vinj", acmag=0.0)
+            self.session.alter("vs", acmag=1.0)
+            self.set_test(False)
+
+
+    def tone_gain(self, level, periods=30, skip=30):
+        """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
+        self.session.alter("vemf_level", dc=level)
+        try:
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
+            time = self.session.vector("time")
+            return measure.gain_db_transient(time, self.session.vector("v(out)"), self.session.vector("v(src)"),
+                                             TONE, start=skip / TONE)
+        finally:
+            self.session.alter("vemf_level", dc=0.0)
+
+
+POWERED = """* SUPPLY AND REFERENCE
+* The reference current follows the supply while it ramps, as a bandgap-fed mirror would.
+vdd vdd 0 dc 0 external
+biref vdd iref i=20u*max(0, min(1, v(vdd)/{vdd}))
+riref vdd iref 1meg
+
+* TRIM AND TEST PINS
+vt3 t3 0 dc 0 external
+vt2 t2 0 dc 0 external
+vt1 t1 0 dc 0 external
+vt0 t0 0 dc 0 external
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+ven en 0 dc 0 external
+ren en test_en 1k
+vinj_level inj_level 0 dc 0 external
+binj inj 0 v=v(inj_level)*sin(2*pi*30e6*time)
+rinj inj test_in 10k
+
+* EMF SOURCE AND ELECTRODE COUPLING
+vemf_level emf_level 0 dc 0 external
+bemf src 0 v=v(emf_level)*sin(2*pi*30e6*time)
+rs src inx 400
+cblk inx in 1n
+
+xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in gerlna
+cl out 0 2p
+rl out 0 5k
+"""
+
+
+class Macro:
+    """The whole macro in one session, every pin driven by a schedule with real edges.
+
+    The operating-point search and the powered-up transient act on the same mismatch sample. In the first,
+    every pin holds a level (an operating point, then a short transient per capture); in the second the supply
+    ramps from zero and the search runs with its real waits inside one transient.
+    """
+
+    PINS = ("vdd", "vt3", "vt2", "vt1", "vt0", "ven", "vinj_level", "vemf_level")
+
+    def __init__(self, title, corner, folder=None):
+        body = POWERED + f'.include "{ROOT}/netlist/gerlna.spice"\n'
+        self.session = Session(f"* {title}\n{corner_header(**corner)}{cells()}{body}.end\n", folder=folder, name="macro")
+        self.vdd = corner["vdd"]
+        self.code = 8
+        self.now = 0.0
+        self.transient = False
+        self.schedules = {}
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def drive(self, pin, level, edge=1e-9):
+        """A level on one pin: a ramp from now in the transient, else a held level."""
+        if self.transient:
+            self.schedules[pin].set(self.now, level, edge)
+        else:
+            self.schedules[pin] = Schedule(level)
+            self.session.alter(pin, dc=level)
+        self.session.external(pin, self.schedules[pin])
+
+    def hold(self, code):
+        """Every pin at rest for the operating-point search: supply up, test port and tones off."""
+        self.transient = False
+        self.drive("vdd", self.vdd)
+        for pin in ("ven", "vinj_level", "vemf_level"):
+            self.drive(pin, 0.0)
+        self.set_code(code)
+
+    def set_code(self, code):
+        self.code = code
+        for source, level in code_levels(code, self.vdd).items():
+            self.drive(source, level)
+
+    def set_test(self, enabled):
+        self.drive("ven", self.vdd if enabled else 0.0)
+
+    def wait(self, seconds):
+        if self.transient:
+            self.now = self.session.run_until(self.now + seconds)
+
+    def capture(self, periods=20, skip=4, level=0.1):
+        if not self.transient:
+            return self._held_capture(periods, skip, level)
+        start = self.now
+        self.drive("vinj_level", level)
+        self.wait((periods + skip) / TONE)
+        time = self.session.vector("time")
+        keep = time >= start + skip / TONE
+        window = time[keep], self.session.vector("v(inj)")[keep], self.session.vector("v(out)")[keep]
+        self.drive("vinj_level", 0.0)
+        return window
+
+    def _held_capture(self, periods, skip, level):
+        self.drive("vinj_level", level)
+        try:
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
+            time = self.session.vector("time")
+            keep = time >= skip / TONE
+            return time[keep], self.session.vector("v(inj)")[keep], self.session.vector("v(out)")[keep]
+        finally:
+            self.drive("vinj_level", 0.0)
+
+    def power_up(self, stop, ramp=1e-6):
+        """Start one transient from an unpowered macro: supply and trim pins ramp together from zero."""
+        self.hold(self.code)
+        for pin in self.PINS:
+            self.session.alter(pin, dc=0.0)
+            self.schedules[pin] = Schedule(0.0)
+        self.transient, self.now = True, 0.0
+        for pin in ("vdd", *code_levels(self.code, self.vdd)):
+            level = self.vdd if pin == "vdd" else code_levels(self.code, self.vdd)[pin]
+            self.schedules[pin].set(0.0, level, ramp)
+        for pin in self.PINS:
+            self.session.external(pin, self.schedules[pin])
+        self.session.tran(0.1e-9, stop, max_step=1e-9, until=ramp)
+        self.now = ramp
+
+    def tone_gain(self, level, periods=30, skip=10):
+        start = self.now
+        self.drive("vemf_level", level)
+        self.wait((periods + skip) / TONE)
+        time = self.session.vector("time")
+        keep = time >= start
+        return measure.gain_db_transient(time[keep], self.session.vector("v(out)")[keep],
+                                         self.session.vector("v(src)")[keep], TONE, start=start + skip / TONE)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}, so the bench has no figure")
+        print(f"{name} = {value:.6g}")
