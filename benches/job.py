@@ -5,8 +5,8 @@ from gerlna import trim
 from gerlna.bench import Macro, corner_from_environment, print_figures
 
 STARTUP = 20e-6
-SETTLE = 10e-6
-STOP = 120e-6
+SETTLE = 20e-6
+STOP = 200e-6
 
 corner = corner_from_environment()
 with Macro("gerlna powered up, trimmed by the procedure with its real waits, amplifying a 30 MHz EMF", corner,

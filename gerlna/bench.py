@@ -240,10 +240,11 @@ class Macro:
 
     def drive(self, pin, level, edge=1e-9):
         """A level on one pin: a ramp from now in the transient, else a held level."""
+        # In a transient ngspice adds the external value to the DC value, so one of the two stays at zero
         if self.transient:
             self.schedules[pin].set(self.now, level, edge)
         else:
-            self.schedules[pin] = Schedule(level)
+            self.schedules[pin] = Schedule(0.0)
             self.session.alter(pin, dc=level)
         self.session.external(pin, self.schedules[pin])
 

@@ -55,7 +55,9 @@ def response(capture, frequency):
     return complex(result)
 
 
-def trim(tester: Tester, frequency=30e6, settle=10e-6) -> TrimResult:
+# The default wait is 20 us because 10 us left the servo short of settled after the step from code 0
+# to code 15 at slow_hot and slow_cold, and the sign at code 15 came out wrong.
+def trim(tester: Tester, frequency=30e6, settle=20e-6) -> TrimResult:
     settle = float(settle)
     if not settle >= SHORTEST_SETTLE:
         raise ValueError(f"settle must be at least {SHORTEST_SETTLE:g} s, not {settle:g} s")

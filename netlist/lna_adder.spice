@@ -1,7 +1,14 @@
 * lna_adder
 .subckt lna_adder y out vg3 vdd vss
+
+* GATE COUPLING
+* Same units as Cc2 and Rb2, so their phase errors cancel in the sum.
 xcc3a y g3 cap_cmim w=60u l=60u
 xcc3b y g3 cap_cmim w=60u l=60u
-xrb3 g3 vg3 vss rhigh w=0.5u l=60u
+xrb3 g3 vg3 vss rhigh w=0.5u l=30u
+
+* FOLLOWER
+* gm3 = gm2/16, about 2.2 mS at 0.14 mA. Wide and at L = 0.3 um for a low VGS, so vg3 keeps
+* headroom at 1.14 V and -20 C. Bulk on vss, so gmb3 is in the output conductance.
 xm3 vdd g3 out vss sg13_lv_nmos w=24u l=0.3u ng=2
 .ends lna_adder

@@ -1,19 +1,32 @@
 * lna_cancel
 .subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
+
 * GATE COUPLING
+* Cc2 of about 11 pF and Rb2 of about 80 kohm: Rb2's noise is small above 10 MHz, and the
+* 0.9 us time constant keeps start-up inside 20 us. Same units as Cc3 and Rb3.
 xcc2a in g2 cap_cmim w=60u l=60u
 xcc2b in g2 cap_cmim w=60u l=60u
-xrb2 g2 vbn2 vss rhigh w=0.5u l=60u
+xrb2 g2 vbn2 vss rhigh w=0.5u l=30u
+
 * CANCELING DEVICE AND CASCODE
+* gm2 of about 36 mS at 4 mA (gm/Id near 9). The cascode is needed because gm/gds of a plain
+* sg13_lv_nmos is only 14 to 18 at any length, and it keeps M2's Miller capacitance off X.
 xm2 d2 g2 vss vss sg13_lv_nmos w=160u l=0.2u ng=32
 xm2b out vcas d2 vss sg13_lv_nmos w=160u l=0.2u ng=32
+
 * OUTPUT CURRENT SOURCE
+* Mb2 carries 83% of I(M2) from a mirror that follows the code. L = 0.5 um gives gm/gds near 60
+* at 12 uA/um. Its gate filter must hold the gate still against Cgd, so about 7.5 pF plus Cgs.
 xmb2 out gb2 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
 xrfb gb2 vbp2 vss rhigh w=0.5u l=30u
 xcfba gb2 vdd cap_cmim w=50u l=50u
 xcfbb gb2 vdd cap_cmim w=50u l=50u
+
 * SERVO SHARE
+* The servo sets only this share (0.2 to 1.3 mA over corners, codes and mismatch), so its loop
+* needs no large gain. The series resistor is small because a larger one added 12% of the
+* output noise at 10 MHz; the servo's compensation capacitor filters the gate instead.
 xmbs out gbs vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xrfs gbs vbs vss rhigh w=0.5u l=30u
+xrfs gbs vbs vss rhigh w=0.5u l=1u
 xcfs gbs vdd cap_cmim w=20u l=20u
 .ends lna_cancel

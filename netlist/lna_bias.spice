@@ -1,0 +1,143 @@
+* lna_bias
+.subckt lna_bias iref trim3 trim2 trim1 trim0 sense vbn2 vcas vbp2 vbs vg3 vdd vss
+
+* TRIM BUFFERS
+* Two inverters per pin, so a pin above vdd/2 turns its switches on.
+xtrim3_invp trim3_b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim3_invn trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim3_bufp trim3_on trim3_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim3_bufn trim3_on trim3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim2_invp trim2_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim2_invn trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim2_bufp trim2_on trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim2_bufn trim2_on trim2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim1_invp trim1_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim1_invn trim1_b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim1_bufp trim1_on trim1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim1_bufn trim1_on trim1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim0_invp trim0_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim0_invn trim0_b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrim0_bufp trim0_on trim0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrim0_bufn trim0_on trim0_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* REFERENCE MIRROR
+* Every NMOS mirror is built of 1u by 4u fingers, because the narrow-width shift of the
+* threshold differs between corners.
+xref iref iref vss vss sg13_lv_nmos w=12u l=4u ng=12
+xpbias_sink pbias iref vss vss sg13_lv_nmos w=6u l=4u ng=6
+* PMOS fingers stay at 10u or less, because the model loses current per width above about 14u.
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+
+* CURRENT DAC
+* Each unit of two reference fingers sinks 3.45 uA from the vbp2 diode, 38 uA at code 8.
+* Three fixed units make I(M2) = I0 (3 + code)/11, 0.27 to 1.64 of I0. The null of a slow, cold
+* part needs up to 1.5 I0, because gm3 in weak inversion rises faster in the cold than gm2.
+* The fixed units have an always-on switch, so every unit sees the same drain voltage.
+* FIXED UNITS
+xunit0 unit0 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch0 vbp2 vdd unit0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit1 unit1 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch1 vbp2 vdd unit1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit2 unit2 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch2 vbp2 vdd unit2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TRIM3 UNITS
+xunit12 unit12 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch12 vbp2 trim3_on unit12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit13 unit13 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch13 vbp2 trim3_on unit13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit14 unit14 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch14 vbp2 trim3_on unit14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit15 unit15 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch15 vbp2 trim3_on unit15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit16 unit16 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch16 vbp2 trim3_on unit16 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit17 unit17 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch17 vbp2 trim3_on unit17 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit18 unit18 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch18 vbp2 trim3_on unit18 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit19 unit19 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch19 vbp2 trim3_on unit19 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TRIM2 UNITS
+xunit20 unit20 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch20 vbp2 trim2_on unit20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit21 unit21 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch21 vbp2 trim2_on unit21 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit22 unit22 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch22 vbp2 trim2_on unit22 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit23 unit23 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch23 vbp2 trim2_on unit23 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TRIM1 UNITS
+xunit24 unit24 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch24 vbp2 trim1_on unit24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit25 unit25 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch25 vbp2 trim1_on unit25 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TRIM0 UNIT
+xunit26 unit26 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch26 vbp2 trim0_on unit26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* LOAD REFERENCE
+* The diode has the density of Mb2 at 1:91, and the four legs that feed the replica make
+* Mb2 carry 0.83 I(M2) at every code.
+xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=2.64u l=0.5u ng=2
+xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
+xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
+xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
+xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
+
+* M2 REPLICA
+* Two fingers each of M2 and M2b, 1:16. The replica cascode takes the unfiltered vcas, so
+* vbn2 is up before the vcas filter settles.
+xreplica_cascode0 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica_cascode1 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica0 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica1 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+
+* CASCODE BIAS
+* The diode carries 31 uA that follow the code, and the 7.7 kohm resistor also carries a fixed
+* 11 uA, so d2 rises with the code about as fast as the saturation voltage of M2.
+xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=2.33u l=0.5u ng=1
+xcascode_diode vcas_unfiltered vcas_unfiltered cascode_foot vss sg13_lv_nmos w=2.5u l=0.2u ng=1
+xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xcascode_resistor cascode_foot vss vss rppd w=1u l=29.5u
+
+* CASCODE FILTER
+* M2b has no gate filter in lna_cancel, and without this one the bias noise raised the noise
+* figure at 10 MHz by about 3 dB. 200 kohm and 4.8 pF put the corner near 170 kHz.
+xcascode_filter vcas_unfiltered vcas vss rhigh w=0.5u l=73u
+xcascode_cap0 vcas vss cap_cmim w=40u l=40u
+xcascode_cap1 vcas vss cap_cmim w=40u l=40u
+
+* OUTPUT LEVEL
+* 43 uA keeps vg3 stiff against the gate network of the adder, and 10.3 kohm puts out near 0.46 V.
+xlevel_source vg3 pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xlevel_diode vg3 vg3 level vss sg13_lv_nmos w=8u l=0.3u ng=2
+xlevel_resistor level vss vss rppd w=1u l=39.75u
+
+* FOLLOWER REPLICA
+* One M3 finger, 1:2, with its drain on vdd as M3 has, because at L=0.3u the current still
+* depends strongly on VDS. Its source is the servo reference, and the 85 uA sink sits near
+* the drain voltage of the reference diode.
+xfollower vdd vg3 out_ref vss sg13_lv_nmos w=12u l=0.3u ng=1
+xfollower_sink out_ref iref vss vss sg13_lv_nmos w=41u l=4u ng=41
+
+* SERVO
+* Out above out_ref turns the sense input off, so vbs rises and Mbs gives less current.
+* The sense filter pole is near 1 MHz with the input gate.
+xsense_resistor sense sense_filtered vss rhigh w=0.5u l=60u
+xsense_cap sense_filtered vss cap_cmim w=20u l=20u
+* A 1.5 uA tail, large inputs for offset, and input bodies on the tail for headroom at 1.14 V
+xtail tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xinput_sense mirror sense_filtered tail tail sg13_lv_pmos w=20u l=2u ng=2
+xinput_ref vbs out_ref tail tail sg13_lv_pmos w=20u l=2u ng=2
+* Long mirror for a low gm/Id
+xmirror_diode mirror mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
+xmirror_out vbs mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
+
+* COMPENSATION
+* 21.6 pF sets unity gain near 100 kHz. A quarter goes to vdd, so at power-up the divider
+* starts vbs near its final value.
+xcomp0 vbs vss cap_cmim w=60u l=60u
+xcomp1 vbs vss cap_cmim w=60u l=60u
+xcomp2 vbs vss cap_cmim w=60u l=60u
+xcomp3 vbs vdd cap_cmim w=60u l=60u
+.ends lna_bias
