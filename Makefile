@@ -9,7 +9,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 run: deps
-	$(PYTHON) -m gerlna.production --corner tt
+	PYTHONPATH=. $(PYTHON) benches/lna.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests

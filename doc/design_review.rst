@@ -41,8 +41,9 @@ First review
      - The trim range and step could not both hold: a slow_hot instance landed
        at code 15 with 19.3 dB of rejection.
      - high
-     - DAC law I(M2) = I0 (0.6 + 0.05 code), largest step of A under 6%; the
-       procedure flags a part whose codes 0 and 15 give the same sign.
+     - DAC law I(M2) = I0 (3 + code)/11, wide enough for the cold corner, with
+       steps of A of about 7% at most where nulls fall; the procedure flags a
+       part whose codes 0 and 15 give the same sign.
      - ``cancel`` bench fails an instance with no null in range;
        ``tests/test_trim.py`` runs the search on synthetic A(code) laws.
    * - 4
@@ -74,7 +75,8 @@ First review
      - No bench checked the code found in a transient, and a search that
        waited too little after a code change was never exercised.
      - medium
-     - Waits of at least 10 us; the function bench prints its gain only when
+     - Waits of 20 us (10 us proved short at slow_hot and slow_cold, see the
+       design notes); the function bench prints its gain only when
        its code agrees with the operating-point search within one step and
        the flag is clear.
      - ``function_typical`` and ``function`` rows (``job`` bench).
