@@ -72,15 +72,8 @@ def code_levels(code, vdd):
     return {f"vt{bit}": vdd * (code >> bit & 1) for bit in range(BITS)}
 
 
-class Amplifier:
-    """One mismatch sample of the macro in one ngspice session, with its bench around it."""
-
-    def __init__(self, title, corner, folder=None):
-        self.corner = corner
-        self.session = Session(deck(title, corner, MACRO + ELECTRODE), folder=folder, name="amplifier")
-        self.vdd = corner["vdd"]
-        self.temp = corner["temp"]
-        self.code = 8
+class _SessionBench:
+    session: Session
 
     def close(self):
         self.session.close()
@@ -90,6 +83,17 @@ class Amplifier:
 
     def __exit__(self, *exception):
         self.close()
+
+
+class Amplifier(_SessionBench):
+    """One mismatch sample of the macro in one ngspice session, with its bench around it."""
+
+    def __init__(self, title, corner, folder=None):
+        self.corner = corner
+        self.session = Session(deck(title, corner, MACRO + ELECTRODE), folder=folder, name="amplifier")
+        self.vdd = corner["vdd"]
+        self.temp = corner["temp"]
+        self.code = 8
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the analyses that follow; the trim pins follow the supply."""
@@ -210,7 +214,7 @@ rl out 0 5k
 """
 
 
-class Macro:
+class Macro(_SessionBench):
     """The whole macro in one session, every pin driven by a schedule with real edges.
 
     The operating-point search and the powered-up transient act on the same mismatch sample. In the first,
@@ -228,15 +232,6 @@ class Macro:
         self.now = 0.0
         self.transient = False
         self.schedules = {}
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
 
     def drive(self, pin, level, edge=1e-9):
         """A level on one pin: a ramp from now in the transient, else a held level."""

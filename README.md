@@ -29,7 +29,9 @@ so the inverter's drain noise cancels at the output when gm2/gm3 = 1 + Rf/Rs = 1
 All figures below are schematic simulations (no layout exists yet), from
 `signoff run signoff/gerlna.toml` at commit 5242b84, at the four corners of the locked limits: tt (1.2 V, 27 C),
 slow_hot (ss, 1.14 V, 85 C, rppd low), slow_cold (ss, 1.14 V, -20 C, rppd high) and fast_cold (ff, 1.32 V, -20 C,
-rppd high). The code is the production-trim code found at 27 C and 1.2 V unless a row says otherwise.
+rppd high). The code is the production-trim code found at 27 C and 1.2 V unless a row says otherwise. The
+schematics carry the kit's junction-area estimates (the sg13_lv subcircuits compute as, ad, ps and pd from w, ng
+and the contact pitch when none are given) and estimated wire loads on in, Y and out.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
