@@ -3,7 +3,7 @@ CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
 
-.PHONY: deps run test sim signoff lock clean
+.PHONY: deps run test sim signoff lock clean crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,3 +25,11 @@ lock:
 
 clean:
 	rm -rf build
+
+CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives slow_cold_high
+CROSSING_BENCHES := lna loop servo startup supply largesignal cancel
+
+crossings:
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner; \
+	done; done
