@@ -20,8 +20,8 @@ times unless they say CPU.
      - 8 min 46 s, 58 min of CPU
      - same commit, schematic
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: install check, tests, sign-off with the fault, pending list
-     - 548 s
-     - commit 77a05a9, the time that ``.ci/run`` prints at its end
+     - 548 s at commit 77a05a9, 514 s at commit 747e221
+     - the time that ``.ci/run`` prints at its end
 
 The cancellation row is the largest part: 80 searches of about 22 s each. Twenty samples a corner spread well
 over the eight cores.

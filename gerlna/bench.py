@@ -15,12 +15,12 @@ PRODUCTION = {"vdd": 1.2, "temp": 27.0}
 BAND = (10e6, 100e6)
 SOURCE_RESISTANCE = 400.0
 
-# One pin of the macro and its bench wiring, so a bench can open the link from Y to the adder or ground
-# the cancelling stage's input without a second copy of the top level.
+# The macro wired as gerlna, but with a bench link from X to the cancelling stage, so that the rejection's
+# reference can ground that input in the same session and mismatch sample.
 MACRO = """* MACRO
 xmatch in y in vdd 0 lna_match
 xcancel cancel_in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
-xadder adder_in out vg3 vdd 0 lna_adder
+xadder y out vg3 vdd 0 lna_adder
 xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
 xinject test_in test_en y vdd 0 lna_inject
 cw_in in 0 30f
@@ -28,8 +28,6 @@ cw_y y 0 20f
 cw_out out 0 30f
 rcancel_link in cancel_in 1m noisy=0
 rcancel_ground cancel_in 0 1e12 noisy=0
-radder_link y adder_in 1m noisy=0
-radder_ground adder_in 0 1e12 noisy=0
 """
 
 ELECTRODE = """* EMF SOURCE AND ELECTRODE COUPLING
@@ -75,6 +73,20 @@ def code_levels(code, vdd):
 class _SessionBench:
     session: Session
 
+    def inject(self, level):
+        raise NotImplementedError
+
+    def held_capture(self, periods=20, skip=4, level=0.1):
+        """One capture of the test tone by a short transient from the operating point."""
+        self.inject(level)
+        try:
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
+            time = self.session.vector("time")
+            keep = time >= skip / TONE
+            return time[keep], self.session.vector("v(inj)")[keep], self.session.vector("v(out)")[keep]
+        finally:
+            self.inject(0.0)
+
     def close(self):
         self.session.close()
 
@@ -89,7 +101,6 @@ class Amplifier(_SessionBench):
     """One mismatch sample of the macro in one ngspice session, with its bench around it."""
 
     def __init__(self, title, corner, folder=None):
-        self.corner = corner
         self.session = Session(deck(title, corner, MACRO + ELECTRODE), folder=folder, name="amplifier")
         self.vdd = corner["vdd"]
         self.temp = corner["temp"]
@@ -121,18 +132,11 @@ class Amplifier(_SessionBench):
     def wait(self, seconds):
         pass
 
-    def capture(self, periods=20, skip=4, level=0.1):
+    def inject(self, level):
         self.session.alter("vinj_level", dc=level)
-        try:
-            stop = (periods + skip) / TONE
-            self.session.tran(0.1e-9, stop, max_step=0.2e-9)
-            time = self.session.vector("time")
-            keep = time >= skip / TONE
-            injected = self.session.vector("v(inj)")
-            output = self.session.vector("v(out)")
-        finally:
-            self.session.alter("vinj_level", dc=0.0)
-        return time[keep], injected[keep], output[keep]
+
+    def capture(self):
+        return self.held_capture()
 
     def production_trim(self):
         self.conditions(**PRODUCTION)
@@ -167,7 +171,6 @@ class Amplifier(_SessionBench):
             self.session.alter("vinj", acmag=0.0)
             self.session.alter("vs", acmag=1.0)
             self.set_test(False)
-
 
     def tone_gain(self, level, periods=30, skip=30):
         """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
@@ -265,7 +268,7 @@ class Macro(_SessionBench):
 
     def capture(self, periods=20, skip=4, level=0.1):
         if not self.transient:
-            return self._held_capture(periods, skip, level)
+            return self.held_capture(periods, skip, level)
         start = self.now
         self.drive("vinj_level", level)
         self.wait((periods + skip) / TONE)
@@ -275,15 +278,8 @@ class Macro(_SessionBench):
         self.drive("vinj_level", 0.0)
         return window
 
-    def _held_capture(self, periods, skip, level):
+    def inject(self, level):
         self.drive("vinj_level", level)
-        try:
-            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
-            time = self.session.vector("time")
-            keep = time >= skip / TONE
-            return time[keep], self.session.vector("v(inj)")[keep], self.session.vector("v(out)")[keep]
-        finally:
-            self.drive("vinj_level", 0.0)
 
     def power_up(self, stop, ramp=1e-6):
         """Start one transient from an unpowered macro: supply and trim pins ramp together from zero."""

@@ -27,7 +27,8 @@ so the inverter's drain noise cancels at the output when gm2/gm3 = 1 + Rf/Rs = 1
 ## Results
 
 All figures below are schematic simulations (no layout exists yet), from
-`signoff run signoff/gerlna.toml` at commit 5242b84, at the four corners of the locked limits: tt (1.2 V, 27 C),
+`signoff run signoff/gerlna.toml` at commit 5242b84, repeated with the same figures by `.ci/run` on a clean clone
+at commit 747e221, at the four corners of the locked limits: tt (1.2 V, 27 C),
 slow_hot (ss, 1.14 V, 85 C, rppd low), slow_cold (ss, 1.14 V, -20 C, rppd high) and fast_cold (ff, 1.32 V, -20 C,
 rppd high). The code is the production-trim code found at 27 C and 1.2 V unless a row says otherwise. The
 schematics carry the kit's junction-area estimates (the sg13_lv subcircuits compute as, ad, ps and pd from w, ng
