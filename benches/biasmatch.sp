@@ -1,4 +1,5 @@
 * gerlna replica tracking of the canceling and follower currents, mid-code
+.include ../netlist/gerlna_core.spice
 .include ../netlist/gerlna.spice
 .include fixture.spi
 

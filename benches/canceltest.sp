@@ -1,15 +1,9 @@
 * gerlna cancellation test, adder gate opened from the inverter against connected
+.include ../netlist/gerlna_core.spice
 .include fixture.spi
 
-* MACRO WITH A LINK FROM Y TO THE ADDER
-xmatch in y in vdd 0 lna_match
-xcancel in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
-xadder yadd out vg3 vdd 0 lna_adder
-xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
-xinject test_in test_en y vdd 0 lna_inject
-cw_in in 0 30f
-cw_y y 0 20f
-cw_out out 0 30f
+* CORE WITH A LINK FROM Y TO THE ADDER
+xcore vdd 0 in in in y yadd out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
 rlink y yadd 1m noisy=0
 rfloat yadd 0 1g noisy=0
 

@@ -1,16 +1,11 @@
 * gerlna matching-loop gain by double injection, input open
 .include fixture.spi
 
-* MACRO WITH THE LOOP BROKEN AT FB
-* Same wiring as gerlna, except that the feedback port meets the input through the injection probe.
-xmatch in y fb vdd 0 lna_match
-xcancel in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
-xadder y out vg3 vdd 0 lna_adder
-xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
-xinject test_in test_en y vdd 0 lna_inject
-cw_in in 0 30f
-cw_y y 0 20f
-cw_out out 0 30f
+.include ../netlist/gerlna_core.spice
+
+* CORE WITH THE LOOP BROKEN AT FB
+* The feedback pin meets the input through the injection probe.
+xcore vdd 0 in fb in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
 
 * PROBE
 * The electrode is unplugged, so only its 1 nF coupling capacitor hangs on the input.

@@ -1,4 +1,5 @@
 * gerlna conductances at the output node, mid-code
+.include ../netlist/gerlna_core.spice
 .include ../netlist/gerlna.spice
 .include fixture.spi
 

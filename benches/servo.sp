@@ -1,5 +1,5 @@
 * gerlna output-DC servo loop gain by double injection, mid-code
-.include ../netlist/gerlna.spice
+.include ../netlist/gerlna_core.spice
 .include fixture.spi
 
 * EMF SOURCE AND ELECTRODE COUPLING
@@ -7,16 +7,9 @@ vs src 0 0
 rs src inx 400
 cblk inx in 1n
 
-* MACRO WITH THE LOOP BROKEN AT VBS
-* Same wiring as gerlna, except that the servo output meets the output stage through the injection probe.
-xmatch in y in vdd 0 lna_match
-xcancel in out vbn2 vcas vbp2 vbs_load vdd 0 lna_cancel
-xadder y out vg3 vdd 0 lna_adder
-xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs_drive vg3 vdd 0 lna_bias
-xinject test_in test_en y vdd 0 lna_inject
-cw_in in 0 30f
-cw_y y 0 20f
-cw_out out 0 30f
+* CORE WITH THE LOOP BROKEN AT VBS
+* The servo output meets the output stage through the injection probe.
+xcore vdd 0 in in in y y out vbs_drive vbs_load iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
 
 * PROBE
 vz vbs_load vbs_drive dc 0 ac 0

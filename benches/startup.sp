@@ -1,4 +1,5 @@
 * gerlna power-up settling of the bias nodes, mid-code
+.include ../netlist/gerlna_core.spice
 .include ../netlist/gerlna.spice
 
 * SUPPLY AND REFERENCE RAMPS

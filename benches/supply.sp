@@ -1,4 +1,5 @@
 * gerlna supply current at mid-code
+.include ../netlist/gerlna_core.spice
 .include ../netlist/gerlna.spice
 .include fixture.spi
 

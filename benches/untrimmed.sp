@@ -1,4 +1,5 @@
 * gerlna noise figure at mid-code, untrimmed
+.include ../netlist/gerlna_core.spice
 .include ../netlist/gerlna.spice
 .include fixture.spi
 

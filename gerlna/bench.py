@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,23 +10,17 @@ from gerlna.ngspice import Schedule, Session, SimulationError, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject")
+CORE = "gerlna_core"
 BITS = 4
 TONE = 30e6
 PRODUCTION = {"vdd": 1.2, "temp": 27.0}
 BAND = (10e6, 100e6)
 SOURCE_RESISTANCE = 400.0
 
-# The macro wired as gerlna, but with a bench link from X to the cancelling stage, so that the rejection's
-# reference can ground that input in the same session and mismatch sample.
-MACRO = """* MACRO
-xmatch in y in vdd 0 lna_match
-xcancel cancel_in out vbn2 vcas vbp2 vbs vdd 0 lna_cancel
-xadder y out vg3 vdd 0 lna_adder
-xbias iref trim3 trim2 trim1 trim0 out vbn2 vcas vbp2 vbs vg3 vdd 0 lna_bias
-xinject test_in test_en y vdd 0 lna_inject
-cw_in in 0 30f
-cw_y y 0 20f
-cw_out out 0 30f
+# The core joined as in gerlna, but with a bench link from X to the cancelling input, so that the
+# rejection's reference can ground that input in the same session and mismatch sample.
+MACRO = """* CORE
+xcore vdd 0 in in cancel_in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
 rcancel_link in cancel_in 1m noisy=0
 rcancel_ground cancel_in 0 1e12 noisy=0
 """
@@ -40,13 +35,19 @@ cblk inx in 1n
 
 
 def cells():
-    """The leaf cells: the sign-off tool's netlist when it runs the bench, else the project's schematics."""
+    """The core: the sign-off tool's netlist when it runs the bench, else the project's schematics.
+
+    Where the sign-off netlist holds only the leaf blocks, the core's schematic wires them.
+    """
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        if not Path(netlist).is_file():
-            raise SimulationError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
-        return f'.include "{netlist}"\n'
-    return "".join(f'.include "{ROOT}/netlist/{cell}.spice"\n' for cell in CELLS)
+    if not netlist:
+        return "".join(f'.include "{ROOT}/netlist/{cell}.spice"\n' for cell in (*CELLS, CORE))
+    if not Path(netlist).is_file():
+        raise SimulationError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
+    lines = f'.include "{netlist}"\n'
+    if not re.search(rf"^\s*\.subckt\s+{CORE}\s", Path(netlist).read_text(), re.I | re.M):
+        lines += f'.include "{ROOT}/netlist/{CORE}.spice"\n'
+    return lines
 
 
 def deck(title, corner, body):
