@@ -3,7 +3,7 @@ CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
 
-.PHONY: deps run test sim signoff lock clean crossings
+.PHONY: deps run test sim signoff lock clean crossings gds
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,9 @@ signoff:
 
 lock:
 	signoff lock
+
+gds:
+	$(PYTHON_EXE) layout/gerlna_core.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,257 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import klayout.db as db  # noqa: E402
+
+from layout.draw import Canvas, mos, resistor, mim, tap  # noqa: E402
+from layout.route import Row, Plan  # noqa: E402
+
+PORTS = ["vdd", "vss", "in", "fb", "cin", "y", "ain", "out", "vbs_drive", "vbs_load",
+         "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in"]
+JOINS = [("in", "fb", "cin"), ("y", "ain"), ("vbs_drive", "vbs_load")]
+TOP_PORTS = ["vdd", "vss", "in", "out", "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in"]
+
+# TRANSISTORS
+# name: kind, drain gate source, body, finger width and length in um, fingers
+MOS = {
+    "xmatch.xmn": ("nmos", "y in vss", "vss", 2, 0.3, 4),
+    "xmatch.xmp": ("pmos", "y in vdd", "vdd", 3, 0.3, 8),
+    "xcancel.xm2": ("nmos", "d2 g2 vss", "vss", 5, 0.2, 32),
+    "xcancel.xm2b": ("nmos", "out vcas d2", "vss", 5, 0.2, 32),
+    "xcancel.xmb2": ("pmos", "out gb2 vdd", "vdd", 5, 0.5, 48),
+    "xcancel.xmbs": ("pmos", "out gbs vdd", "vdd", 6, 0.5, 8),
+    "xadder.xm3": ("nmos", "vdd g3 out", "vss", 12, 0.3, 2),
+    "xbias.xref": ("nmos", "iref iref vss", "vss", 1, 4, 12),
+    "xbias.xpbias_sink": ("nmos", "pbias iref vss", "vss", 1, 4, 6),
+    "xbias.xpbias": ("pmos", "pbias pbias vdd", "vdd", 8, 2, 2),
+    "xbias.xload_diode": ("pmos", "vbp2 vbp2 vdd", "vdd", 1.32, 0.5, 2),
+    "xbias.xreplica_cascode": ("nmos", "vbn2 vcas_unfiltered replica_drain", "vss", 5, 0.2, 2),
+    "xbias.xreplica": ("nmos", "replica_drain vbn2 vss", "vss", 5, 0.2, 2),
+    "xbias.xcascode_source": ("pmos", "vcas_unfiltered vbp2 vdd", "vdd", 2.33, 0.5, 1),
+    "xbias.xcascode_diode": ("nmos", "vcas_unfiltered vcas_unfiltered cascode_foot", "vss", 2.5, 0.2, 1),
+    "xbias.xcascode_offset": ("pmos", "cascode_foot pbias vdd", "vdd", 8, 2, 2),
+    "xbias.xlevel_source": ("pmos", "vg3 pbias vdd", "vdd", 8, 2, 8),
+    "xbias.xlevel_diode": ("nmos", "vg3 vg3 level", "vss", 4, 0.3, 2),
+    "xbias.xfollower": ("nmos", "vdd vg3 out_ref", "vss", 12, 0.3, 1),
+    "xbias.xfollower_sink": ("nmos", "out_ref iref vss", "vss", 1, 4, 41),
+    "xbias.xtail": ("pmos", "tail pbias vdd", "vdd", 2, 2, 1),
+    "xbias.xinput_sense": ("pmos", "mirror sense_filtered tail", "tail", 10, 2, 2),
+    "xbias.xinput_ref": ("pmos", "vbs_drive out_ref tail", "tail", 10, 2, 2),
+    "xbias.xmirror_diode": ("nmos", "mirror mirror vss", "vss", 3, 16, 1),
+    "xbias.xmirror_out": ("nmos", "vbs_drive mirror vss", "vss", 3, 16, 1),
+    "xinject.xmpi": ("pmos", "en_b test_en vdd", "vdd", 1, 0.13, 1),
+    "xinject.xmni": ("nmos", "en_b test_en vss", "vss", 0.5, 0.13, 1),
+    "xinject.xmns": ("nmos", "y test_en test_in", "vss", 2, 0.13, 1),
+    "xinject.xmps": ("pmos", "y en_b test_in", "vdd", 4, 0.13, 1),
+}
+for leg in range(4):
+    MOS["xbias.xload_leg%d" % leg] = ("pmos", "vbn2 vbp2 vdd", "vdd", 4.6, 0.5, 1)
+for bit in range(4):
+    pin, inverted, on = "trim%d" % bit, "trim%d_b" % bit, "trim%d_on" % bit
+    MOS["xbias.xtrim%d_invp" % bit] = ("pmos", "%s %s vdd" % (inverted, pin), "vdd", 1, 0.13, 1)
+    MOS["xbias.xtrim%d_invn" % bit] = ("nmos", "%s %s vss" % (inverted, pin), "vss", 0.5, 0.13, 1)
+    MOS["xbias.xtrim%d_bufp" % bit] = ("pmos", "%s %s vdd" % (on, inverted), "vdd", 1, 0.13, 1)
+    MOS["xbias.xtrim%d_bufn" % bit] = ("nmos", "%s %s vss" % (on, inverted), "vss", 0.5, 0.13, 1)
+UNITS = {0: "vdd", 1: "vdd", 2: "vdd"}
+UNITS.update({unit: "trim3_on" for unit in range(12, 20)})
+UNITS.update({unit: "trim2_on" for unit in range(20, 24)})
+UNITS.update({24: "trim1_on", 25: "trim1_on", 26: "trim0_on"})
+for unit, switch in UNITS.items():
+    MOS["xbias.xunit%d" % unit] = ("nmos", "unit%d iref vss" % unit, "vss", 1, 4, 2)
+    MOS["xbias.xswitch%d" % unit] = ("nmos", "vbp2 %s unit%d" % (switch, unit), "vss", 0.5, 0.13, 1)
+
+# RESISTORS
+# name: kind, ends, width and length in um
+RES = {
+    "xmatch.xrf": ("rppd", "fb y", 1, 23),
+    "xcancel.xrb2": ("rhigh", "g2 vbn2", 0.5, 30),
+    "xcancel.xrfb": ("rhigh", "gb2 vbp2", 0.5, 30),
+    "xcancel.xrfs": ("rhigh", "gbs vbs_load", 0.5, 1),
+    "xadder.xrb3": ("rhigh", "g3 vg3", 0.5, 30),
+    "xbias.xcascode_resistor": ("rppd", "cascode_foot vss", 1, 29.5),
+    "xbias.xcascode_filter": ("rhigh", "vcas_unfiltered vcas", 0.5, 73),
+    "xbias.xlevel_resistor": ("rppd", "level vss", 1, 39.75),
+    "xbias.xsense_resistor": ("rhigh", "out sense_filtered", 0.5, 60),
+}
+
+# MIM CAPACITORS
+# name: top plate, bottom plate, side in um
+CAP = {
+    "xmatch.xcf": ("fb y", 6),
+    "xcancel.xcc2a": ("cin g2", 60),
+    "xcancel.xcc2b": ("cin g2", 60),
+    "xcancel.xcfba": ("gb2 vdd", 50),
+    "xcancel.xcfbb": ("gb2 vdd", 50),
+    "xcancel.xcfs": ("gbs vdd", 20),
+    "xadder.xcc3a": ("ain g3", 60),
+    "xadder.xcc3b": ("ain g3", 60),
+    "xbias.xcascode_cap0": ("vcas vss", 40),
+    "xbias.xcascode_cap1": ("vcas vss", 40),
+    "xbias.xsense_cap": ("sense_filtered vss", 20),
+    "xbias.xcomp0": ("vbs_drive vss", 60),
+    "xbias.xcomp1": ("vbs_drive vss", 60),
+    "xbias.xcomp2": ("vbs_drive vss", 60),
+    "xbias.xcomp3": ("vbs_drive vdd", 60),
+}
+
+# PLACEMENT
+# A transistor entry is (name, fingers) and takes that many of its fingers; ("dummy", name) draws
+# one piece of the same geometry with every terminal on the rail.
+REFERENCE = ["xbias.xref"] * 6 + ["xbias.xpbias_sink"] * 3 + ["xbias.xfollower_sink"] * 20
+DAC_UNITS = ["xbias.xunit%d" % unit for unit in UNITS]
+
+
+def dac_rows():
+    """Units and reference fingers spread over four rows of twelve two-finger pieces."""
+    pieces = []
+    units, refs = list(DAC_UNITS), list(REFERENCE)
+    while units or refs:
+        for _ in range(2):
+            if refs:
+                pieces.append(refs.pop(0))
+        if units:
+            pieces.append(units.pop(0))
+    rows = []
+    for k in range(4):
+        share = pieces[k::4]
+        entries = [("dummy", "xbias.xref")] + [(name, 2) for name in share] + [("dummy", "xbias.xref")]
+        if k == 3:
+            entries.insert(-1, ("xbias.xfollower_sink", 1))
+        switches = [(name.replace("xunit", "xswitch"), 1) for name in share if "xunit" in name]
+        rows.append(("dac%d" % k, "ptap1", entries + switches))
+    return rows
+
+
+def mos_pair_row(name, main, replica):
+    return (name, "ptap1", [("dummy", main), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8),
+                            ("dummy", main)])
+
+
+ROWS = dac_rows() + [
+    mos_pair_row("m2", "xcancel.xm2", "xbias.xreplica"),
+    mos_pair_row("m2b", "xcancel.xm2b", "xbias.xreplica_cascode"),
+    ("m3", "ptap1", [("dummy", "xbias.xfollower"), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
+                     ("dummy", "xbias.xfollower")]),
+    ("nmos", "ptap1", [("xmatch.xmn", 4), ("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2),
+                       ("xbias.xmirror_diode", 1), ("xbias.xmirror_out", 1)]),
+    ("logic_n", "ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
+     + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
+    ("logic_p", "ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
+     + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
+    ("pmos", "ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 2)]
+     + [("xbias.xload_leg%d" % leg, 1) for leg in range(4)]
+     + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8), ("xbias.xtail", 1)]),
+    ("servo", "ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
+    ("mb2", "ntap1", [("xcancel.xmb2", 24), ("xcancel.xmb2", 24), ("xcancel.xmbs", 8)]),
+    ("res0", None, ["xmatch.xrf", "xcancel.xrb2", "xadder.xrb3", "xcancel.xrfb", "xcancel.xrfs",
+                    "xbias.xcascode_resistor"]),
+    ("res1", None, ["xbias.xcascode_filter", "xbias.xlevel_resistor", "xbias.xsense_resistor"]),
+    ("cc", None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
+    ("comp", None, ["xbias.xcomp0", "xbias.xcomp1", "xbias.xcomp2", "xbias.xcomp3"]),
+    ("caps", None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
+                    "xcancel.xcfs", "xbias.xsense_cap", "xmatch.xcf"]),
+]
+
+TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the latch-up distance
+
+# NET WIDTHS
+TRACK = {"vdd": 2000, "vss": 2000, "out": 1500, "d2": 1000}
+TRUNK = {"vdd": 4000, "vss": 4000, "out": 2000}
+TRUNK_ORDER = PORTS + [
+    "g2", "g3", "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
+    "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "en_b",
+    "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0_on", "trim1_on", "trim2_on", "trim3_on",
+] + ["unit%d" % unit for unit in UNITS]
+
+
+def items_of(canvas, row_name, tie, entries):
+    drawn, count = [], [0]
+
+    def name():
+        count[0] += 1
+        return "%s_%d" % (row_name, count[0])
+
+    def add_tie():
+        if tie:
+            kind, _, net = tie.partition(":")
+            drawn.append(tap(canvas, name(), kind, net or ("vss" if kind == "ptap1" else "vdd")))
+
+    add_tie()
+    since = 0
+    for entry in entries:
+        if isinstance(entry, str) and entry in RES:
+            kind, ends, width, length = RES[entry]
+            drawn.append(resistor(canvas, name(), kind, width, length, ends.split()))
+            continue
+        if isinstance(entry, str):
+            nets, side = CAP[entry]
+            drawn.append(mim(canvas, name(), side, nets.split()))
+            continue
+        if entry[0] == "dummy":
+            kind, _, body, finger, length, _ = MOS[entry[1]]
+            nets, fingers = [body] * 3, 1 if finger > 2 else 2
+        else:
+            kind, nets, body, finger, length, _ = MOS[entry[0]]
+            nets, fingers = nets.split(), entry[1]
+            FINGERS[entry[0]] = FINGERS.get(entry[0], 0) + fingers
+        item = mos(canvas, name(), kind, finger, length, fingers, nets, body=body)
+        if since + item.bbox.width() > TAP_PITCH:
+            add_tie()
+            since = 0
+        drawn.append(item)
+        since += item.bbox.width()
+    add_tie()
+    return drawn
+
+
+FINGERS = {}
+
+
+def draw(canvas):
+    core = canvas.layout.create_cell("gerlna_core")
+    rows = [Row(name, items_of(canvas, name, tie, entries)) for name, tie, entries in ROWS]
+    for device, (_, _, _, _, _, fingers) in MOS.items():
+        if FINGERS.get(device) != fingers:
+            raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))
+    plan = Plan(canvas, core, TRACK, TRUNK)
+    plan.place(rows, PORTS, TRUNK_ORDER)
+    return core, plan
+
+
+def top(canvas, core, plan):
+    cell = canvas.layout.create_cell("gerlna")
+    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    y0, y1 = plan.top - 1800, plan.top - 200
+    for group in JOINS:
+        x0 = min(plan.trunks[net][0] for net in group)
+        x1 = max(plan.trunks[net][1] for net in group)
+        canvas.box(cell, "M4", x0, y0, x1, y1)
+        for net in group:
+            canvas.via(cell, "M3", "M4", plan.trunks[net][0], y0, plan.trunks[net][1], y1)
+    for net in TOP_PORTS:
+        x0, x1 = plan.trunks[net]
+        canvas.label(cell, "M3", net, x0, plan.top - 2000, x1, plan.top)
+    return cell
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+
+    canvas = Canvas()
+    core, plan = draw(canvas)
+    canvas.layout.write(os.path.join(folder, "gerlna_core.gds"), db.SaveLayoutOptions())
+
+    gerlna = top(canvas, core, plan)
+    options = db.SaveLayoutOptions()
+    options.add_cell(gerlna.cell_index())
+    canvas.layout.write(os.path.join(folder, "gerlna.gds"), options)
+    box = core.dbbox()
+    print("gerlna_core %.1f x %.1f um" % (box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    main()

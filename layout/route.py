@@ -1,0 +1,145 @@
+import klayout.db as db
+
+from .draw import GRID
+
+TRACK_SPACE = 400
+TRUNK_SPACE = 600
+ROW_MARGIN = 800     # between a row's lowest shape and its channel
+WELL_MERGE = 3000    # wells of one net closer than this are drawn as one
+
+
+class Row:
+    """Items placed left to right above a channel of Metal2 tracks, one track a net."""
+
+    def __init__(self, name, items, gap=1000):
+        self.name = name
+        self.items = items
+        self.gap = gap
+        self.x = []
+        x = 0
+        for item in items:
+            if isinstance(item, int):
+                x += item
+                continue
+            self.x.append((item, x - item.bbox.left))
+            x += item.bbox.width() + gap
+        self.width = x - gap
+
+    def nets(self):
+        found = []
+        for item, _ in self.x:
+            for pin in item.pins:
+                if pin[0] not in found:
+                    found.append(pin[0])
+        return found
+
+
+class Plan:
+    def __init__(self, canvas, cell, track_width, trunk_width):
+        self.canvas = canvas
+        self.cell = cell
+        self.track_width = track_width
+        self.trunk_width = trunk_width
+        self.tracks = {}    # net: [(y0, y1, x0)] of every channel
+        self.trunks = {}
+
+    def tw(self, net):
+        return self.track_width.get(net, 300)
+
+    def place(self, rows, ports, order, left=0):
+        """Stack the rows from the bottom, then run a Metal3 trunk for every net in two channels or on a port."""
+        count = {}
+        for row in rows:
+            for net in row.nets():
+                count[net] = count.get(net, 0) + 1
+        self.global_nets = [net for net in order if count.get(net, 0) > 1 or net in ports]
+        missing = [net for net in count if (count[net] > 1 or net in ports) and net not in order]
+        if missing:
+            raise ValueError("no trunk place for %s" % missing)
+
+        right = max(row.width for row in rows) + left + 3000
+        x = right
+        for net in self.global_nets:
+            width = self.trunk_width.get(net, 400)
+            self.trunks[net] = [x, x + width]
+            x += width + TRUNK_SPACE
+        self.right = x
+
+        y = 0
+        for row in rows:
+            y = self.row(row, y, left)
+        self.top = y + 2000
+
+        for net in self.global_nets:
+            x0, x1 = self.trunks[net]
+            ys = [t[0] for t in self.tracks.get(net, [])] + [t[1] for t in self.tracks.get(net, [])]
+            y0 = min(ys) if ys else self.top - 4000
+            y1 = self.top if net in ports else max(ys)
+            self.canvas.box(self.cell, "M3", x0, y0, x1, y1)
+            for t0, t1, _ in self.tracks.get(net, []):
+                self.canvas.via(self.cell, "M2", "M3", x0, t0, x1, t1)
+        for net in ports:
+            x0, x1 = self.trunks[net]
+            self.canvas.label(self.cell, "M3", net, x0, self.top - 2000, x1, self.top)
+
+    def row(self, row, y, left):
+        canvas, cell = self.canvas, self.cell
+        nets = row.nets()
+        # tracks from the top of the channel down, busiest nets nearest the row
+        weight = {net: 0 for net in nets}
+        for item, _ in row.x:
+            for pin in item.pins:
+                weight[pin[0]] += 1
+        nets.sort(key=lambda net: -weight[net])
+        height = sum(self.tw(net) + TRACK_SPACE for net in nets)
+        base = y + height + ROW_MARGIN
+        track = {}
+        t = base - ROW_MARGIN
+        for net in nets:
+            t -= TRACK_SPACE // 2
+            track[net] = (t - self.tw(net), t)
+            t -= self.tw(net) + TRACK_SPACE // 2
+
+        spans = {net: [] for net in nets}
+        wells = []
+        top = base
+        tallest = max(item.bbox.height() for item, _ in row.x if not item.centred)
+        for item, dx in row.x:
+            dx += left
+            dy = base - item.bbox.bottom
+            if item.centred:
+                dy += (tallest - item.bbox.height()) // 2 // GRID * GRID
+            cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(dx, dy)))
+            top = max(top, dy + item.bbox.top)
+            if item.well:
+                wells.append((item.well[0], item.well[1].moved(dx, dy)))
+            for net, metal, pin, sx0, sx1 in item.pins:
+                pin = pin.moved(dx, dy)
+                sx0, sx1 = sx0 + dx, sx1 + dx
+                t0, t1 = track[net]
+                canvas.box(cell, "M3", sx0, t0, sx1, pin.top)
+                if metal == "M2":
+                    canvas.via(cell, "M2", "M3", sx0, pin.bottom, sx1, pin.top)
+                canvas.via(cell, "M2", "M3", sx0, t0, sx1, t1)
+                spans[net] += [sx0, sx1]
+
+        for net in nets:
+            t0, t1 = track[net]
+            x0, x1 = min(spans[net]), max(spans[net])
+            if net in self.trunks:
+                x1 = max(x1, self.trunks[net][1])
+            canvas.box(cell, "M2", x0, t0, x1, t1)
+            self.tracks.setdefault(net, []).append((t0, t1, x0))
+
+        # WELLS
+        wells.sort(key=lambda w: w[1].left)
+        merged = []
+        for net, box in wells:
+            if merged and merged[-1][0] == net and box.left - merged[-1][1].right < WELL_MERGE:
+                merged[-1] = (net, merged[-1][1] + box)
+            else:
+                merged.append((net, box))
+        for net, box in merged:
+            canvas.box(cell, "NWell", box.left, box.bottom, box.right, box.top)
+        self.wells = getattr(self, "wells", []) + merged
+        return top + ROW_MARGIN
