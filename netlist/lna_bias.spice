@@ -122,6 +122,7 @@ xfollower_sink out_ref iref vss vss sg13_lv_nmos w=41u l=4u ng=41
 
 * SERVO
 * Out above out_ref turns the sense input off, so vbs rises and Mbs gives less current.
+* The compensation capacitor is on the Mbs gate in lna_cancel.
 * The sense filter pole is near 1 MHz with the input gate.
 xsense_resistor sense sense_filtered vss rhigh w=0.5u l=60u
 xsense_cap sense_filtered vss cap_cmim w=20u l=20u
@@ -132,12 +133,4 @@ xinput_ref vbs out_ref tail tail sg13_lv_pmos w=20u l=2u ng=2
 * Long mirror for a low gm/Id
 xmirror_diode mirror mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
 xmirror_out vbs mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
-
-* COMPENSATION
-* 21.6 pF sets unity gain near 100 kHz. A quarter goes to vdd, so at power-up the divider
-* starts vbs near its final value.
-xcomp0 vbs vss cap_cmim w=60u l=60u
-xcomp1 vbs vss cap_cmim w=60u l=60u
-xcomp2 vbs vss cap_cmim w=60u l=60u
-xcomp3 vbs vdd cap_cmim w=60u l=60u
 .ends lna_bias

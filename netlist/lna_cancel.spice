@@ -24,9 +24,14 @@ xcfbb gb2 vdd cap_cmim w=50u l=50u
 
 * SERVO SHARE
 * The servo sets only this share (0.2 to 1.3 mA over corners, codes and mismatch), so its loop
-* needs no large gain. The series resistor is small because a larger one added 12% of the
-* output noise at 10 MHz; the servo's compensation capacitor filters the gate instead.
+* needs no large gain. The servo's 21.6 pF compensation sits on the Mbs gate behind 80 kohm,
+* which filters the resistor's noise to under 1% at 10 MHz. The zero near 90 kHz adds phase at
+* the servo's unity gain. A quarter goes to vdd, so at power-up the divider starts gbs near its
+* final value.
 xmbs out gbs vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xrfs gbs vbs vss rhigh w=0.5u l=1u
-xcfs gbs vdd cap_cmim w=20u l=20u
+xrfs gbs vbs vss rhigh w=0.5u l=30u
+xcomp0 gbs vss cap_cmim w=60u l=60u
+xcomp1 gbs vss cap_cmim w=60u l=60u
+xcomp2 gbs vss cap_cmim w=60u l=60u
+xcomp3 gbs vdd cap_cmim w=60u l=60u
 .ends lna_cancel
