@@ -5,7 +5,10 @@
 * Same units as Cc2 and Rb2, so their phase errors cancel in the sum.
 xcc3a y g3 cap_cmim w=60u l=60u
 xcc3b y g3 cap_cmim w=60u l=60u
-xrb3 g3 vg3 vss rhigh w=0.5u l=30u
+xcc3c y g3 cap_cmim w=60u l=60u
+xcc3d y g3 cap_cmim w=60u l=60u
+xrb3a g3 vg3 vss rhigh w=0.5u l=30u
+xrb3b g3 vg3 vss rhigh w=0.5u l=30u
 
 * FOLLOWER
 * gm3 = gm2/16, about 2.2 mS at 0.14 mA. Wide and at L = 0.3 um for a low VGS, so vg3 keeps

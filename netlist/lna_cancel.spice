@@ -2,11 +2,15 @@
 .subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
 
 * GATE COUPLING
-* Cc2 of about 11 pF and Rb2 of about 80 kohm: Rb2's noise is small above 10 MHz, and the
-* 0.9 us time constant keeps start-up inside 20 us. Same units as Cc3 and Rb3.
+* Cc2 of about 22 pF and Rb2 of about 40 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
+* start-up grows with Rb2 Cc2, so the capacitance is doubled at the same 0.9 us. Same units as
+* Cc3 and Rb3.
 xcc2a in g2 cap_cmim w=60u l=60u
 xcc2b in g2 cap_cmim w=60u l=60u
-xrb2 g2 vbn2 vss rhigh w=0.5u l=30u
+xcc2c in g2 cap_cmim w=60u l=60u
+xcc2d in g2 cap_cmim w=60u l=60u
+xrb2a g2 vbn2 vss rhigh w=0.5u l=30u
+xrb2b g2 vbn2 vss rhigh w=0.5u l=30u
 
 * CANCELING DEVICE AND CASCODE
 * gm2 of about 36 mS at 4 mA (gm/Id near 9). The cascode is needed because gm/gds of a plain
