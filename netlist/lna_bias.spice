@@ -77,12 +77,12 @@ xswitch26 vbp2 trim0_on unit26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * LOAD REFERENCE
 * The diode has the density of Mb2 at 1:91, and the four legs that feed the replica make
-* Mb2 carry 0.83 I(M2) at every code.
-xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=2.64u l=0.5u ng=2
-xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
-xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
-xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
-xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=4.6u l=0.5u ng=1
+* Mb2 carry 0.83 I(M2) at every code. Every device on vbp2 has Mb2's L = 1 um.
+xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=6.6u l=1u ng=5
+xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
+xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
+xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
+xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
 
 * M2 REPLICA
 * Two fingers each of M2 and M2b, 1:16. The replica cascode takes the unfiltered vcas, so
@@ -95,7 +95,7 @@ xreplica1 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 * CASCODE BIAS
 * The diode carries 31 uA that follow the code, and the 7.7 kohm resistor also carries a fixed
 * 11 uA, so d2 rises with the code about as fast as the saturation voltage of M2.
-xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=2.33u l=0.5u ng=1
+xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=5.83u l=1u ng=1
 xcascode_diode vcas_unfiltered vcas_unfiltered cascode_foot vss sg13_lv_nmos w=2.5u l=0.2u ng=1
 xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 xcascode_resistor cascode_foot vss vss rppd w=1u l=29.5u

@@ -19,9 +19,11 @@ xm2 d2 g2 vss vss sg13_lv_nmos w=160u l=0.2u ng=32
 xm2b out vcas d2 vss sg13_lv_nmos w=160u l=0.2u ng=32
 
 * OUTPUT CURRENT SOURCE
-* Mb2 carries 83% of I(M2) from a mirror that follows the code. L = 0.5 um gives gm/gds near 60
-* at 12 uA/um. Its gate filter must hold the gate still against Cgd, so about 7.5 pF plus Cgs.
-xmb2 out gb2 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
+* Mb2 carries 83% of I(M2) from a mirror that follows the code. L = 1 um quarters its flicker
+* noise against L = 0.5 um and keeps gm/gds high, and the width leaves vbp2 high enough for the
+* DAC units at 1.14 V and 85 C. Its gate filter must hold the gate still against Cgd, so about
+* 7.5 pF plus Cgs.
+xmb2 out gb2 vdd vdd sg13_lv_pmos w=600u l=1u ng=120
 xrfb gb2 vbp2 vss rhigh w=0.5u l=30u
 xcfba gb2 vdd cap_cmim w=50u l=50u
 xcfbb gb2 vdd cap_cmim w=50u l=50u
