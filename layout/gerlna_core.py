@@ -20,16 +20,16 @@ MOS = {
     "xmatch.xmp": ("pmos", "y in vdd", "vdd", 3, 0.3, 8),
     "xcancel.xm2": ("nmos", "d2 g2 vss", "vss", 5, 0.2, 32),
     "xcancel.xm2b": ("nmos", "out vcas d2", "vss", 5, 0.2, 32),
-    "xcancel.xmb2": ("pmos", "out gb2 vdd", "vdd", 5, 0.5, 48),
+    "xcancel.xmb2": ("pmos", "out gb2 vdd", "vdd", 5, 1, 120),
     "xcancel.xmbs": ("pmos", "out gbs vdd", "vdd", 6, 0.5, 8),
     "xadder.xm3": ("nmos", "vdd g3 out", "vss", 12, 0.3, 2),
     "xbias.xref": ("nmos", "iref iref vss", "vss", 1, 4, 12),
     "xbias.xpbias_sink": ("nmos", "pbias iref vss", "vss", 1, 4, 6),
     "xbias.xpbias": ("pmos", "pbias pbias vdd", "vdd", 8, 2, 2),
-    "xbias.xload_diode": ("pmos", "vbp2 vbp2 vdd", "vdd", 1.32, 0.5, 2),
+    "xbias.xload_diode": ("pmos", "vbp2 vbp2 vdd", "vdd", 1.32, 1, 5),
     "xbias.xreplica_cascode": ("nmos", "vbn2 vcas_unfiltered replica_drain", "vss", 5, 0.2, 2),
     "xbias.xreplica": ("nmos", "replica_drain vbn2 vss", "vss", 5, 0.2, 2),
-    "xbias.xcascode_source": ("pmos", "vcas_unfiltered vbp2 vdd", "vdd", 2.33, 0.5, 1),
+    "xbias.xcascode_source": ("pmos", "vcas_unfiltered vbp2 vdd", "vdd", 5.83, 1, 1),
     "xbias.xcascode_diode": ("nmos", "vcas_unfiltered vcas_unfiltered cascode_foot", "vss", 2.5, 0.2, 1),
     "xbias.xcascode_offset": ("pmos", "cascode_foot pbias vdd", "vdd", 8, 2, 2),
     "xbias.xlevel_source": ("pmos", "vg3 pbias vdd", "vdd", 8, 2, 8),
@@ -47,7 +47,7 @@ MOS = {
     "xinject.xmps": ("pmos", "y en_b test_in", "vdd", 4, 0.13, 1),
 }
 for leg in range(4):
-    MOS["xbias.xload_leg%d" % leg] = ("pmos", "vbn2 vbp2 vdd", "vdd", 4.6, 0.5, 1)
+    MOS["xbias.xload_leg%d" % leg] = ("pmos", "vbn2 vbp2 vdd", "vdd", 5.75, 1, 2)
 for bit in range(4):
     pin, inverted, on = "trim%d" % bit, "trim%d_b" % bit, "trim%d_on" % bit
     MOS["xbias.xtrim%d_invp" % bit] = ("pmos", "%s %s vdd" % (inverted, pin), "vdd", 1, 0.13, 1)
@@ -66,10 +66,12 @@ for unit, switch in UNITS.items():
 # name: kind, ends, width and length in um
 RES = {
     "xmatch.xrf": ("rppd", "fb y", 1, 23),
-    "xcancel.xrb2": ("rhigh", "g2 vbn2", 0.5, 30),
+    "xcancel.xrb2a": ("rhigh", "g2 vbn2", 0.5, 30),
+    "xcancel.xrb2b": ("rhigh", "g2 vbn2", 0.5, 30),
     "xcancel.xrfb": ("rhigh", "gb2 vbp2", 0.5, 30),
-    "xcancel.xrfs": ("rhigh", "gbs vbs_load", 0.5, 1),
-    "xadder.xrb3": ("rhigh", "g3 vg3", 0.5, 30),
+    "xcancel.xrfs": ("rhigh", "gbs vbs_load", 0.5, 30),
+    "xadder.xrb3a": ("rhigh", "g3 vg3", 0.5, 30),
+    "xadder.xrb3b": ("rhigh", "g3 vg3", 0.5, 30),
     "xbias.xcascode_resistor": ("rppd", "cascode_foot vss", 1, 29.5),
     "xbias.xcascode_filter": ("rhigh", "vcas_unfiltered vcas", 0.5, 73),
     "xbias.xlevel_resistor": ("rppd", "level vss", 1, 39.75),
@@ -80,21 +82,19 @@ RES = {
 # name: top plate, bottom plate, side in um
 CAP = {
     "xmatch.xcf": ("fb y", 6),
-    "xcancel.xcc2a": ("cin g2", 60),
-    "xcancel.xcc2b": ("cin g2", 60),
     "xcancel.xcfba": ("gb2 vdd", 50),
     "xcancel.xcfbb": ("gb2 vdd", 50),
-    "xcancel.xcfs": ("gbs vdd", 20),
-    "xadder.xcc3a": ("ain g3", 60),
-    "xadder.xcc3b": ("ain g3", 60),
+    "xcancel.xcomp0": ("gbs vss", 60),
+    "xcancel.xcomp1": ("gbs vss", 60),
+    "xcancel.xcomp2": ("gbs vss", 60),
+    "xcancel.xcomp3": ("gbs vdd", 60),
     "xbias.xcascode_cap0": ("vcas vss", 40),
     "xbias.xcascode_cap1": ("vcas vss", 40),
     "xbias.xsense_cap": ("sense_filtered vss", 20),
-    "xbias.xcomp0": ("vbs_drive vss", 60),
-    "xbias.xcomp1": ("vbs_drive vss", 60),
-    "xbias.xcomp2": ("vbs_drive vss", 60),
-    "xbias.xcomp3": ("vbs_drive vdd", 60),
 }
+for unit in "abcd":
+    CAP["xcancel.xcc2" + unit] = ("cin g2", 60)
+    CAP["xadder.xcc3" + unit] = ("ain g3", 60)
 
 # PLACEMENT
 # A transistor entry is (name, fingers) and takes that many of its fingers; ("dummy", name) draws
@@ -140,18 +140,21 @@ ROWS = dac_rows() + [
      + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
     ("logic_p", "ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
      + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
-    ("pmos", "ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 2)]
-     + [("xbias.xload_leg%d" % leg, 1) for leg in range(4)]
+    ("pmos", "ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
+     + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
      + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8), ("xbias.xtail", 1)]),
     ("servo", "ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
-    ("mb2", "ntap1", [("xcancel.xmb2", 24), ("xcancel.xmb2", 24), ("xcancel.xmbs", 8)]),
-    ("res0", None, ["xmatch.xrf", "xcancel.xrb2", "xadder.xrb3", "xcancel.xrfb", "xcancel.xrfs",
+    ("mb2a", "ntap1", [("xcancel.xmb2", 20)] * 3),
+    ("mb2b", "ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
+    ("res0", None, ["xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b", "xmatch.xrf",
                     "xbias.xcascode_resistor"]),
-    ("res1", None, ["xbias.xcascode_filter", "xbias.xlevel_resistor", "xbias.xsense_resistor"]),
-    ("cc", None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
-    ("comp", None, ["xbias.xcomp0", "xbias.xcomp1", "xbias.xcomp2", "xbias.xcomp3"]),
+    ("res1", None, ["xcancel.xrfb", "xcancel.xrfs", "xbias.xcascode_filter", "xbias.xlevel_resistor"]),
+    ("res2", None, ["xbias.xsense_resistor"]),
+    ("cc0", None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
+    ("cc1", None, ["xadder.xcc3c", "xcancel.xcc2c", "xadder.xcc3d", "xcancel.xcc2d"]),
+    ("comp", None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
     ("caps", None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
-                    "xcancel.xcfs", "xbias.xsense_cap", "xmatch.xcf"]),
+                    "xbias.xsense_cap", "xmatch.xcf"]),
 ]
 
 TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the latch-up distance
@@ -197,7 +200,7 @@ def items_of(canvas, row_name, tie, entries):
             nets, fingers = nets.split(), entry[1]
             FINGERS[entry[0]] = FINGERS.get(entry[0], 0) + fingers
         item = mos(canvas, name(), kind, finger, length, fingers, nets, body=body)
-        if since + item.bbox.width() > TAP_PITCH:
+        if since and since + item.bbox.width() > TAP_PITCH:
             add_tie()
             since = 0
         drawn.append(item)
