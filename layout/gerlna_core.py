@@ -103,8 +103,8 @@ REFERENCE = ["xbias.xref"] * 6 + ["xbias.xpbias_sink"] * 3 + ["xbias.xfollower_s
 DAC_UNITS = ["xbias.xunit%d" % unit for unit in UNITS]
 
 
-def dac_rows():
-    """Units and reference fingers spread over four rows of twelve two-finger pieces."""
+def dac_groups():
+    """Units and reference fingers spread over four groups of twelve two-finger pieces."""
     pieces = []
     units, refs = list(DAC_UNITS), list(REFERENCE)
     while units or refs:
@@ -113,49 +113,68 @@ def dac_rows():
                 pieces.append(refs.pop(0))
         if units:
             pieces.append(units.pop(0))
-    rows = []
+    groups = {}
     for k in range(4):
         share = pieces[k::4]
         entries = [("dummy", "xbias.xref")] + [(name, 2) for name in share] + [("dummy", "xbias.xref")]
         if k == 3:
             entries.insert(-1, ("xbias.xfollower_sink", 1))
         switches = [(name.replace("xunit", "xswitch"), 1) for name in share if "xunit" in name]
-        rows.append(("dac%d" % k, "ptap1", entries + switches))
-    return rows
+        groups["dac%d" % k] = ("ptap1", entries + switches)
+    return groups
 
 
-def mos_pair_row(name, main, replica):
-    return (name, "ptap1", [("dummy", main), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8),
-                            ("dummy", main)])
+def common_centroid(main, replica):
+    return ("ptap1", [("dummy", main), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8), ("dummy", main)])
 
 
-ROWS = dac_rows() + [
-    mos_pair_row("m2", "xcancel.xm2", "xbias.xreplica"),
-    mos_pair_row("m2b", "xcancel.xm2b", "xbias.xreplica_cascode"),
-    ("m3", "ptap1", [("dummy", "xbias.xfollower"), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
+GROUPS = dac_groups()
+GROUPS.update({
+    "m2": common_centroid("xcancel.xm2", "xbias.xreplica"),
+    "m2b": common_centroid("xcancel.xm2b", "xbias.xreplica_cascode"),
+    "m3": ("ptap1", [("dummy", "xbias.xfollower"), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
                      ("dummy", "xbias.xfollower")]),
-    ("nmos", "ptap1", [("xmatch.xmn", 4), ("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2),
+    "nmos": ("ptap1", [("xmatch.xmn", 4), ("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2),
                        ("xbias.xmirror_diode", 1), ("xbias.xmirror_out", 1)]),
-    ("logic_n", "ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
-     + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
-    ("logic_p", "ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
-     + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
-    ("pmos", "ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
-     + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
-     + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8), ("xbias.xtail", 1)]),
-    ("servo", "ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
-    ("mb2a", "ntap1", [("xcancel.xmb2", 20)] * 3),
-    ("mb2b", "ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
-    ("res0", None, ["xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b", "xmatch.xrf",
+    "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
+                + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
+    "logic_p": ("ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
+                + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
+    "pmos": ("ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
+             + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
+             + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8),
+                ("xbias.xtail", 1)]),
+    "servo": ("ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
+    "mb2a": ("ntap1", [("xcancel.xmb2", 20)] * 3),
+    "mb2b": ("ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
+    "res0": (None, ["xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b", "xmatch.xrf",
                     "xbias.xcascode_resistor"]),
-    ("res1", None, ["xcancel.xrfb", "xcancel.xrfs", "xbias.xcascode_filter", "xbias.xlevel_resistor"]),
-    ("res2", None, ["xbias.xsense_resistor"]),
-    ("cc0", None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
-    ("cc1", None, ["xadder.xcc3c", "xcancel.xcc2c", "xadder.xcc3d", "xcancel.xcc2d"]),
-    ("comp", None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
-    ("caps", None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
+    "res1": (None, ["xcancel.xrfb", "xcancel.xrfs", "xbias.xcascode_filter", "xbias.xlevel_resistor"]),
+    "res2": (None, ["xbias.xsense_resistor"]),
+    "cc0": (None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
+    "cc1": (None, ["xadder.xcc3c", "xcancel.xcc2c", "xadder.xcc3d", "xcancel.xcc2d"]),
+    "comp": (None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
+    "caps": (None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
                     "xbias.xsense_cap", "xmatch.xcf"]),
+})
+
+# Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
+# tail well and its buried layer clear of the NMOS and of the wells on vdd.
+ROWS = [
+    ["dac0", "logic_n"],
+    ["dac1", "nmos"],
+    ["dac2", "m3", "servo"],
+    ["dac3", "m2", "m2b"],
+    ["logic_p", "pmos", "mb2b"],
+    ["mb2a", "res2"],
+    ["res0"],
+    ["res1"],
+    ["caps"],
+    ["comp"],
+    ["cc1"],
+    ["cc0"],
 ]
+GROUP_GAP = 6000
 
 TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the latch-up distance
 
@@ -206,6 +225,10 @@ def items_of(canvas, row_name, tie, entries):
         drawn.append(item)
         since += item.bbox.width()
     add_tie()
+    tallest = max(item.bbox.height() for item in drawn if not item.centred)
+    for item in drawn:
+        if item.centred:
+            item.centred = tallest
     return drawn
 
 
@@ -214,7 +237,14 @@ FINGERS = {}
 
 def draw(canvas):
     core = canvas.layout.create_cell("gerlna_core")
-    rows = [Row(name, items_of(canvas, name, tie, entries)) for name, tie, entries in ROWS]
+    rows = []
+    for groups in ROWS:
+        items = []
+        for group in groups:
+            tie, entries = GROUPS[group]
+            items += [GROUP_GAP] if items else []
+            items += items_of(canvas, group, tie, entries)
+        rows.append(Row("_".join(groups), items))
     for device, (_, _, _, _, _, fingers) in MOS.items():
         if FINGERS.get(device) != fingers:
             raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))

@@ -103,12 +103,11 @@ class Plan:
         spans = {net: [] for net in nets}
         wells = []
         top = base
-        tallest = max(item.bbox.height() for item, _ in row.x if not item.centred)
         for item, dx in row.x:
             dx += left
             dy = base - item.bbox.bottom
             if item.centred:
-                dy += (tallest - item.bbox.height()) // 2 // GRID * GRID
+                dy += (item.centred - item.bbox.height()) // 2 // GRID * GRID
             cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(dx, dy)))
             top = max(top, dy + item.bbox.top)
             if item.well:
