@@ -3,7 +3,7 @@ CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
 
-.PHONY: deps run test sim signoff lock clean crossings gds
+.PHONY: deps run test sim signoff lock clean crossings gds picture
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,9 @@ lock:
 
 gds:
 	$(PYTHON_EXE) layout/gerlna_core.py
+
+picture: gds
+	$(PYTHON_EXE) layout/picture.py
 
 clean:
 	rm -rf build
