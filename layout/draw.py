@@ -100,7 +100,7 @@ class Item:
         self.name = name
         self.centred = centred
         self.cell = cell
-        self.pins = pins  # (net, metal, box, stub x0, stub x1)
+        self.pins = pins  # net, metal, box, left and right of its stub
         self.well = well
         bbox = cell.bbox()
         for net, metal, pin, sx0, sx1 in pins:
@@ -114,7 +114,7 @@ STUB = 300      # width of a Metal3 stub
 STUB_SPACE = 400
 
 
-def mos(canvas, name, kind, finger, length, fingers, nets, body=None, stubs=None):
+def mos(canvas, name, kind, finger, length, fingers, nets, body=None):
     """Transistor with its gates, sources and drains joined on Metal2 bars.
 
     nets is (drain, gate, source). Source columns are the even ones of the PCell.
@@ -164,7 +164,7 @@ def mos(canvas, name, kind, finger, length, fingers, nets, body=None, stubs=None
     }
     for bx0, by0, bx1, by1 in bars.values():
         canvas.box(cell, "M2", bx0, by0, bx1, by1)
-    order = stubs or ["g", "d", "s"]
+    order = ["g", "d", "s"]
     repeats = max(1, (x1 - x0 + STUB_SPACE) // (count * (STUB + STUB_SPACE)))
     total = count * repeats
     span = (x1 - x0 - total * STUB) // (total - 1) // GRID * GRID

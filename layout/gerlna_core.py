@@ -97,8 +97,9 @@ for unit in "abcd":
     CAP["xadder.xcc3" + unit] = ("ain g3", 60)
 
 # PLACEMENT
-# A transistor entry is (name, fingers) and takes that many of its fingers; ("dummy", name) draws
-# one piece of the same geometry with every terminal on the rail.
+# A transistor entry is (name, fingers) and takes that many of its fingers. ("dummy", name, fingers)
+# draws a piece of the same finger geometry with every terminal on the rail, which LVS drops.
+# Resistors and capacitors are entered by name.
 REFERENCE = ["xbias.xref"] * 6 + ["xbias.xpbias_sink"] * 3 + ["xbias.xfollower_sink"] * 20
 DAC_UNITS = ["xbias.xunit%d" % unit for unit in UNITS]
 
@@ -116,7 +117,7 @@ def dac_groups():
     groups = {}
     for k in range(4):
         share = pieces[k::4]
-        entries = [("dummy", "xbias.xref")] + [(name, 2) for name in share] + [("dummy", "xbias.xref")]
+        entries = [("dummy", "xbias.xref", 2)] + [(name, 2) for name in share] + [("dummy", "xbias.xref", 2)]
         if k == 3:
             entries.insert(-1, ("xbias.xfollower_sink", 1))
         switches = [(name.replace("xunit", "xswitch"), 1) for name in share if "xunit" in name]
@@ -125,15 +126,16 @@ def dac_groups():
 
 
 def common_centroid(main, replica):
-    return ("ptap1", [("dummy", main), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8), ("dummy", main)])
+    return ("ptap1", [("dummy", main, 1), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8),
+                      ("dummy", main, 1)])
 
 
 GROUPS = dac_groups()
 GROUPS.update({
     "m2": common_centroid("xcancel.xm2", "xbias.xreplica"),
     "m2b": common_centroid("xcancel.xm2b", "xbias.xreplica_cascode"),
-    "m3": ("ptap1", [("dummy", "xbias.xfollower"), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
-                     ("dummy", "xbias.xfollower")]),
+    "m3": ("ptap1", [("dummy", "xbias.xfollower", 1), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
+                     ("dummy", "xbias.xfollower", 1)]),
     "nmos": ("ptap1", [("xmatch.xmn", 4), ("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2),
                        ("xbias.xmirror_diode", 1), ("xbias.xmirror_out", 1)]),
     "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
@@ -188,6 +190,9 @@ TRUNK_ORDER = PORTS + [
 ] + ["unit%d" % unit for unit in UNITS]
 
 
+FINGERS = {}
+
+
 def items_of(canvas, row_name, tie, entries):
     drawn, count = [], [0]
 
@@ -213,7 +218,7 @@ def items_of(canvas, row_name, tie, entries):
             continue
         if entry[0] == "dummy":
             kind, _, body, finger, length, _ = MOS[entry[1]]
-            nets, fingers = [body] * 3, 1 if finger > 2 else 2
+            nets, fingers = [body] * 3, entry[2]
         else:
             kind, nets, body, finger, length, _ = MOS[entry[0]]
             nets, fingers = nets.split(), entry[1]
@@ -230,9 +235,6 @@ def items_of(canvas, row_name, tie, entries):
         if item.centred:
             item.centred = tallest
     return drawn
-
-
-FINGERS = {}
 
 
 def draw(canvas):

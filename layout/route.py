@@ -13,8 +13,6 @@ class Row:
 
     def __init__(self, name, items, gap=1000):
         self.name = name
-        self.items = items
-        self.gap = gap
         self.x = []
         x = 0
         for item in items:
@@ -40,13 +38,13 @@ class Plan:
         self.cell = cell
         self.track_width = track_width
         self.trunk_width = trunk_width
-        self.tracks = {}    # net: [(y0, y1, x0)] of every channel
+        self.tracks = {}    # net: bottom and top of its track in each channel
         self.trunks = {}
 
     def tw(self, net):
         return self.track_width.get(net, 300)
 
-    def place(self, rows, ports, order, left=0):
+    def place(self, rows, ports, order):
         """Stack the rows from the bottom, then run a Metal3 trunk for every net in two channels or on a port."""
         count = {}
         for row in rows:
@@ -57,32 +55,30 @@ class Plan:
         if missing:
             raise ValueError("no trunk place for %s" % missing)
 
-        right = max(row.width for row in rows) + left + 3000
-        x = right
+        x = max(row.width for row in rows) + 3000
         for net in self.global_nets:
             width = self.trunk_width.get(net, 400)
             self.trunks[net] = [x, x + width]
             x += width + TRUNK_SPACE
-        self.right = x
 
         y = 0
         for row in rows:
-            y = self.row(row, y, left)
+            y = self.row(row, y)
         self.top = y + 2000
 
         for net in self.global_nets:
             x0, x1 = self.trunks[net]
-            ys = [t[0] for t in self.tracks.get(net, [])] + [t[1] for t in self.tracks.get(net, [])]
+            ys = [y for track in self.tracks.get(net, []) for y in track]
             y0 = min(ys) if ys else self.top - 4000
             y1 = self.top if net in ports else max(ys)
             self.canvas.box(self.cell, "M3", x0, y0, x1, y1)
-            for t0, t1, _ in self.tracks.get(net, []):
+            for t0, t1 in self.tracks.get(net, []):
                 self.canvas.via(self.cell, "M2", "M3", x0, t0, x1, t1)
         for net in ports:
             x0, x1 = self.trunks[net]
             self.canvas.label(self.cell, "M3", net, x0, self.top - 2000, x1, self.top)
 
-    def row(self, row, y, left):
+    def row(self, row, y):
         canvas, cell = self.canvas, self.cell
         nets = row.nets()
         # tracks from the top of the channel down, busiest nets nearest the row
@@ -104,7 +100,6 @@ class Plan:
         wells = []
         top = base
         for item, dx in row.x:
-            dx += left
             dy = base - item.bbox.bottom
             if item.centred:
                 dy += (item.centred - item.bbox.height()) // 2 // GRID * GRID
@@ -128,7 +123,7 @@ class Plan:
             if net in self.trunks:
                 x1 = max(x1, self.trunks[net][1])
             canvas.box(cell, "M2", x0, t0, x1, t1)
-            self.tracks.setdefault(net, []).append((t0, t1, x0))
+            self.tracks.setdefault(net, []).append((t0, t1))
 
         # WELLS
         wells.sort(key=lambda w: w[1].left)
@@ -140,5 +135,4 @@ class Plan:
                 merged.append((net, box))
         for net, box in merged:
             canvas.box(cell, "NWell", box.left, box.bottom, box.right, box.top)
-        self.wells = getattr(self, "wells", []) + merged
         return top + ROW_MARGIN
