@@ -136,45 +136,48 @@ GROUPS.update({
     "m2b": common_centroid("xcancel.xm2b", "xbias.xreplica_cascode"),
     "m3": ("ptap1", [("dummy", "xbias.xfollower", 1), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
                      ("dummy", "xbias.xfollower", 1)]),
-    "nmos": ("ptap1", [("xmatch.xmn", 4), ("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2),
-                       ("xbias.xmirror_diode", 1), ("xbias.xmirror_out", 1)]),
+    "inverter_n": ("ptap1", [("xmatch.xmn", 4)]),
+    "inverter_p": ("ntap1", [("xmatch.xmp", 8)]),
+    "bias_n": ("ptap1", [("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2), ("xbias.xmirror_diode", 1),
+                         ("xbias.xmirror_out", 1)]),
     "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
                 + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
     "logic_p": ("ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
                 + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
-    "pmos": ("ntap1", [("xmatch.xmp", 8), ("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
-             + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
+    "bias_p": ("ntap1", [("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
+               + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
              + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8),
                 ("xbias.xtail", 1)]),
     "servo": ("ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
     "mb2a": ("ntap1", [("xcancel.xmb2", 20)] * 3),
     "mb2b": ("ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
-    "res0": (None, ["xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b", "xmatch.xrf",
-                    "xbias.xcascode_resistor"]),
-    "res1": (None, ["xcancel.xrfb", "xcancel.xrfs", "xbias.xcascode_filter", "xbias.xlevel_resistor"]),
+    "res0": (None, ["xbias.xcascode_resistor", "xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b"]),
+    "res1": (None, ["xbias.xlevel_resistor", "xbias.xcascode_filter", "xcancel.xrfb", "xcancel.xrfs", "xmatch.xrf"]),
     "res2": (None, ["xbias.xsense_resistor"]),
-    "cc0": (None, ["xcancel.xcc2a", "xadder.xcc3a", "xcancel.xcc2b", "xadder.xcc3b"]),
-    "cc1": (None, ["xadder.xcc3c", "xcancel.xcc2c", "xadder.xcc3d", "xcancel.xcc2d"]),
+    "cc2": (None, ["xcancel.xcc2" + unit for unit in "abcd"]),
+    "cc3": (None, ["xadder.xcc3" + unit for unit in "abcd"]),
     "comp": (None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
     "caps": (None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
                     "xbias.xsense_cap", "xmatch.xcf"]),
 })
 
 # Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
-# tail well and its buried layer clear of the NMOS and of the wells on vdd.
+# tail well and its buried layer clear of the NMOS and of the wells on vdd. The signal path sits
+# in the upper rows and at their right ends, next to the trunks, and the Cc2 and Cc3 units fill
+# rows of their own, so that X and Y share no long parallel run: their coupling adds to Cf.
 ROWS = [
-    ["dac0", "logic_n"],
-    ["dac1", "nmos"],
-    ["dac2", "m3", "servo"],
-    ["dac3", "m2", "m2b"],
-    ["logic_p", "pmos", "mb2b"],
-    ["mb2a", "res2"],
+    ["dac0", "logic_n", "logic_p"],
+    ["dac1", "bias_n"],
+    ["dac2", "servo"],
+    ["dac3", "bias_p"],
+    ["mb2a", "mb2b"],
+    ["res2", "m2", "m2b", "m3", "inverter_n", "inverter_p"],
     ["res0"],
     ["res1"],
     ["caps"],
     ["comp"],
-    ["cc1"],
-    ["cc0"],
+    ["cc3"],
+    ["cc2"],
 ]
 GROUP_GAP = 6000
 
@@ -182,8 +185,10 @@ TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the
 
 # NET WIDTHS
 TRACK = {"vdd": 2000, "vss": 2000, "out": 1500, "d2": 1000}
+TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain")}
 TRUNK = {"vdd": 4000, "vss": 4000, "out": 2000}
-TRUNK_ORDER = PORTS + [
+# A trunk on vss parts the X nets from the Y nets.
+TRUNK_ORDER = ["vdd", "in", "fb", "cin", "vss", "y", "ain"] + PORTS[7:] + [
     "g2", "g3", "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
     "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "en_b",
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0_on", "trim1_on", "trim2_on", "trim3_on",
@@ -250,7 +255,7 @@ def draw(canvas):
     for device, (_, _, _, _, _, fingers) in MOS.items():
         if FINGERS.get(device) != fingers:
             raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))
-    plan = Plan(canvas, core, TRACK, TRUNK)
+    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE)
     plan.place(rows, PORTS, TRUNK_ORDER)
     return core, plan
 

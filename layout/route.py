@@ -33,16 +33,20 @@ class Row:
 
 
 class Plan:
-    def __init__(self, canvas, cell, track_width, trunk_width):
+    def __init__(self, canvas, cell, track_width, trunk_width, track_space):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
         self.trunk_width = trunk_width
+        self.track_space = track_space
         self.tracks = {}    # net: bottom and top of its track in each channel
         self.trunks = {}
 
     def tw(self, net):
         return self.track_width.get(net, 300)
+
+    def ts(self, net):
+        return self.track_space.get(net, TRACK_SPACE)
 
     def place(self, rows, ports, order):
         """Stack the rows from the bottom, then run a Metal3 trunk for every net in two channels or on a port."""
@@ -87,14 +91,14 @@ class Plan:
             for pin in item.pins:
                 weight[pin[0]] += 1
         nets.sort(key=lambda net: -weight[net])
-        height = sum(self.tw(net) + TRACK_SPACE for net in nets)
+        height = sum(self.tw(net) + self.ts(net) for net in nets)
         base = y + height + ROW_MARGIN
         track = {}
         t = base - ROW_MARGIN
         for net in nets:
-            t -= TRACK_SPACE // 2
+            t -= self.ts(net) // 2
             track[net] = (t - self.tw(net), t)
-            t -= self.tw(net) + TRACK_SPACE // 2
+            t -= self.tw(net) + self.ts(net) // 2
 
         spans = {net: [] for net in nets}
         wells = []
