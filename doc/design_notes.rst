@@ -106,3 +106,137 @@ Bench faults
   bench uses ``gt`` and ``lt``.
 - After a second ``noise`` run the integrated-noise plot is current, so the
   ``canceltest`` bench sets the spectrum plot before it reads it.
+
+Noise of the bias network
+-------------------------
+
+At commit e2dab28 the noise figure at slow_hot was 2.71 dB at 10 MHz, and about half of the added noise came
+from the bias network rather than from the cancelling core. Three changes took it to 2.24 dB (commits f361bfd,
+c2d1558 and 5cd742e, below). The table gives each source's share of the added noise and, in parentheses, its
+part of F - 1. It comes from ngspice's noise contributions (``noise v(out) vs lin 1 f f 1``, then ``print all``)
+in a scratch deck that holds the ``lna`` bench's circuit at slow_hot and code 7, the production-trim code there,
+on the schematic. Rb2 and Rfb count their parallel units together.
+
++--------+---------------------+---------------------+---------------------+---------------------+
+| Source | 10 MHz, e2dab28     | 10 MHz, 5cd742e     | 30 MHz, e2dab28     | 30 MHz, 5cd742e     |
++========+=====================+=====================+=====================+=====================+
+| M2     | 29% (0.247)         | 37% (0.246)         | 30% (0.175)         | 35% (0.175)         |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Mb2    | 24% (0.205)         | 23% (0.153)         | 27% (0.158)         | 29% (0.143)         |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Rf     | 12% (0.102)         | 15% (0.101)         | 17% (0.102)         | 20% (0.101)         |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Rfs    | 10% (0.083)         | 0% (0.000)          | 13% (0.073)         | 0% (0.000)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Rb2    | 11% (0.098)         | 9% (0.061)          | 3% (0.018)          | 4% (0.020)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Rfb    | 6% (0.050)          | 5% (0.034)          | 1% (0.006)          | 1% (0.004)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Mbs    | 4% (0.035)          | 5% (0.035)          | 5% (0.028)          | 6% (0.028)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| M3     | 2% (0.013)          | 2% (0.013)          | 2% (0.011)          | 2% (0.011)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| Rest   | 3% (0.030)          | 4% (0.030)          | 2% (0.014)          | 3% (0.015)          |
++--------+---------------------+---------------------+---------------------+---------------------+
+| F - 1  | 0.865 (NF 2.71 dB)  | 0.673 (NF 2.24 dB)  | 0.587 (NF 2.00 dB)  | 0.497 (NF 1.75 dB)  |
++--------+---------------------+---------------------+---------------------+---------------------+
+
+M2 is now the largest term, and about 44% of its noise at 10 MHz is flicker noise. A longer M2 would cut it,
+but it raises the input capacitance and moves the trim code, so it is not part of these changes.
+
+The start-up figures below come from the ``startup`` deck with its probes renamed to the core's nets
+(``xdut.xcore.vbn2`` and the like, ``xdut.vbs`` for the servo node), because the deck as committed still names
+the nets of the earlier top level and fails at every corner.
+
+DAC headroom figure
+-------------------
+
+The DAC units hang on vbp2, the gate net of Mb2, so a larger source-gate voltage of Mb2 takes their headroom.
+The ``dachead`` bench sets code 15 and prints the lowest unit drain voltage, less the knee of a unit-sized
+reference device (sg13_lv_nmos, 2 um by 4 um, two fingers) whose gate is on the units' gate net. A unit's
+current still rises by about 20%/V in saturation, so the knee is where the swept current falls 2% below the
+saturation line through 0.4 and 0.6 V. It measures through nets only, so it also runs on an extraction. The
+``dac_headroom`` row holds it at zero or more at slow_hot and slow_cold.
+
+At commit b4d0ff2 (``signoff sim signoff/gerlna.toml dachead --corner slow_hot``, schematic) it was -28.2 mV
+at slow_hot, where the knee is 227 mV and the units sit at 199 mV, and 44.6 mV at slow_cold. So the DAC was
+already compressing at code 15 when hot, and Mb2 had no headroom to give.
+
+Servo capacitor on the Mbs gate
+-------------------------------
+
+The 3 kohm resistor in front of the Mbs gate was 10% of the added noise at slow_hot and 10 MHz, because
+nothing filtered it. The four 60 um compensation units now sit on the Mbs gate, one of them to vdd as before,
+and the resistor is the 0.5 um by 30 um rhigh unit (about 80 kohm). The dominant pole is still set by the
+21.6 pF and the output resistance of the servo amplifier, and the zero near 90 kHz adds phase at unity gain. The 20 um capacitor at the gate is no
+longer needed.
+
+At commit f361bfd (schematic, ``lna`` bench at slow_hot, code 7) the noise figure fell from 2.71 to 2.51 dB.
+The servo phase margin was 74.3 degrees at fast_cold and 78.7 at slow_cold, and start-up at slow_cold was
+17.0 us against 17.2 us before.
+
+Coupling capacitors
+-------------------
+
+Rb2's noise reaches the gate of M2 through Cc2, so at out it falls as 1/(Rb2 Cc2^2), while start-up grows
+with Rb2 Cc2. Cc2 and Cc3 are now four 60 um units each, and Rb2 and Rb3 two 0.5 um by 30 um units in
+parallel, so the time constant stays near 0.9 us. At commit c2d1558 (schematic, ``lna`` bench at slow_hot,
+code 7) the noise figure fell from 2.51 to 2.41 dB, the gain rose from 15.26 to 15.32 dB, S11 moved from
+-12.06 to -11.73 dB, and start-up at slow_cold was 16.9 us.
+
+Mb2 length
+----------
+
+Mb2 was still 26% of the added noise at slow_hot and 10 MHz, about a third of it flicker noise. Degeneration
+of Mb2 and its diode would have taken vbp2 lower, where the DAC units had already run out of headroom. Mb2
+is now 600 um by 1 um instead of 240 um by 0.5 um. Its diode, the four legs that feed the M2 replica and the
+cascode source follow at L = 1 um with the same ratios, so I(M2) and the 0.83 share of Mb2 are unchanged.
+The flicker noise of Mb2 at 10 MHz fell to about a quarter. The lower current density lowers the source-gate
+voltage and raises vbp2 by about 50 mV at code 15.
+
+At commit 5cd742e (schematic, ``signoff sim`` at each corner) the noise figure at slow_hot fell from 2.41 to
+2.24 dB and the gain there from 15.32 to 15.14 dB, through the larger drain capacitance at out. The
+``dachead`` figure rose from -28.2 to 33.2 mV at slow_hot and from 44.6 to 107.3 mV at slow_cold. Start-up
+at slow_cold was 17.3 us.
+
+We also tried two smaller steps at slow_hot and code 7 in scratch decks and left both out: Rfb doubled
+(2.46 dB against 2.51 dB at that point, but start-up at slow_cold reached 20.6 us together with the doubled
+Cc2 and a 480 um by 1 um Mb2), and Mbs at 96 um by 1 um (0.02 dB).
+
+Figures at commit 5cd742e
+-------------------------
+
+Every figure is a schematic simulation by ``signoff sim signoff/gerlna.toml BENCH --corner CORNER``. The
+``lna`` bench trims at 27 C and 1.2 V and then holds the code at the corner. The rejection row ran 20
+mismatch samples a corner, and the nominal circuit once a corner (``--samples 0``).
+
++---------------------------------+----------+----------+-----------+-----------+
+| Figure                          | tt       | slow_hot | slow_cold | fast_cold |
++=================================+==========+==========+===========+===========+
+| Production-trim code            | 8        | 7        | 10        | 9         |
++---------------------------------+----------+----------+-----------+-----------+
+| Noise figure, 10 to 100 MHz     | 1.49 dB  | 2.24 dB  | 1.11 dB   | 1.09 dB   |
++---------------------------------+----------+----------+-----------+-----------+
+| Gain from the EMF, least        | 17.42 dB | 15.14 dB | 18.20 dB  | 18.79 dB  |
++---------------------------------+----------+----------+-----------+-----------+
+| S11, greatest                   | -17.19 dB| -11.73 dB| -11.77 dB | -19.13 dB |
++---------------------------------+----------+----------+-----------+-----------+
+| Start-up to 1%                  | 12.7 us  | 13.4 us  | 17.3 us   | 13.0 us   |
++---------------------------------+----------+----------+-----------+-----------+
+| Servo phase margin              | 79.3 deg | 84.3 deg | 77.6 deg  | 73.9 deg  |
++---------------------------------+----------+----------+-----------+-----------+
+| Matching-loop phase margin      | 92.9 deg | 91.0 deg | 90.6 deg  | 98.9 deg  |
++---------------------------------+----------+----------+-----------+-----------+
+| Gain change, 20 mV peak         | 0.20 dB  | 0.10 dB  | 0.12 dB   | 0.26 dB   |
++---------------------------------+----------+----------+-----------+-----------+
+| Rejection, nominal              | 30.0 dB  | 31.5 dB  | 27.2 dB   | 32.5 dB   |
++---------------------------------+----------+----------+-----------+-----------+
+| Rejection, 20 samples, least    | 23.7 dB  | 26.2 dB  | 25.5 dB   | 25.5 dB   |
++---------------------------------+----------+----------+-----------+-----------+
+| Codes found over the samples    | 7 to 9   | 8 to 9   | 10 to 12  | 8 to 10   |
++---------------------------------+----------+----------+-----------+-----------+
+| DAC headroom at code 15         |          | 33.2 mV  | 107.3 mV  |           |
++---------------------------------+----------+----------+-----------+-----------+
+
+The supply current at tt is 4.66 mA. Every sample at every corner had its null inside codes 0 to 15 (code 0
+and code 15 gave opposite signs).
