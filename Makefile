@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt

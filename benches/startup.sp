@@ -40,15 +40,15 @@ run
 
 * LAST EXIT FROM THE 1 PERCENT BAND
 * The final value is the one at 60 us, and a node that never leaves the band gives 0.
-let wave = v(xdut.vbn2)
+let wave = v(xdut.xcore.vbn2)
 let vbn2_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))
-let wave = v(xdut.vcas)
+let wave = v(xdut.xcore.vcas)
 let vcas_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))
-let wave = v(xdut.vbp2)
+let wave = v(xdut.xcore.vbp2)
 let vbp2_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))
 let wave = v(xdut.vbs)
 let vbs_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))
-let wave = v(xdut.vg3)
+let wave = v(xdut.xcore.vg3)
 let vg3_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))
 let wave = v(out)
 let out_us = 1e6*vecmax(time*(abs(wave - wave[length(wave)-1]) gt 0.01*abs(wave[length(wave)-1])))

@@ -134,3 +134,75 @@ Second review
      - The whole macro is to be drawn as one top cell with the matched pairs
        in shared arrays, and the rows simulated on its extraction.
      - Not built yet: listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it (netlists, benches and run logs), and the noise of the ``lna``
+bench was run again with ngspice's contribution summary at slow_hot. One reviewer with the requirements, the
+revised plan and the landed circuit then worked through the noise repairs and the drawn core by hand. No
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - NF of 2.71 dB at slow_hot left 0.29 dB for extraction and mismatch, and about half of the added noise
+       came from the bias network (Mb2, the servo share's gate resistor, Rb2 through Cc2, Mb2's gate filter).
+     - high
+     - Noise repairs on the schematic before drawing, aiming at 2.3 dB worst.
+     - ``nf`` row on the extracted core; ``nf_mismatch`` row (20 samples at slow_hot); the contribution
+       tables in the design notes, before and after.
+   * - 11
+     - A lower gm/Id in Mb2 lowers vbp2, where the DAC units and their switches hang. At code 15 the unit
+       drains were already within 10 mV of vbp2 at 0.21 to 0.24 V at the slow corners.
+     - high
+     - See the design notes on Mb2's source degeneration.
+     - ``dac_headroom`` row at slow_hot and slow_cold; ``cancellation`` row at slow_cold.
+   * - 12
+     - Once the core has its layout key, a fault that patches only a schematic moves no row.
+     - high
+     - A circuit fault patches the schematic and the layout script alike, and its entry rebuilds the GDS.
+     - The faults check on ``tests/faults/rf_in_rhigh.patch``.
+   * - 13
+     - LVS of the top alone, with its probe pairs joined, passes a Cc2 drawn to in rather than cin, or a Cf
+       drawn to in rather than fb; and the schematic's wire loads are ideal elements that LVS refuses.
+     - high
+     - ``gerlna_core`` passes DRC and LVS with its pairs apart in its own configuration; its wire loads went
+       when it was drawn.
+     - LVS in ``signoff/gerlna_core.toml``; the ``cancel`` and ``loop`` benches on its extraction.
+   * - 14
+     - The extraction is flat and renumbered, so device probes in the ``outg`` and ``biasmatch`` benches
+       void their runs.
+     - high
+     - Both benches measure through the core's pins: gm2 from cin to out and gm3 from ain to out, with out
+       held.
+     - ``output_conductance`` and ``bias_match`` rows on the extraction.
+   * - 15
+     - Magic writes one device a finger, so a CI run on the extraction was estimated at 180 CPU-minutes,
+       past the 120-minute limit on a two-core machine.
+     - medium
+     - The cancellation and nf_mismatch searches take each sign from an AC analysis at 30 MHz; the function
+       rows keep transient captures with the real waits.
+     - CPU and wall time of CI in ``doc/runtime.rst``.
+   * - 16
+     - The ``bias_match`` row had a minimum of zero and could not fail; the top's wiring was copied in four
+       benches.
+     - medium
+     - ``bias_match`` judges the sigma over mean of gm2/gm3 against the trim budget's 3.5%. Every bench
+       instantiates ``gerlna`` or ``gerlna_core``.
+     - ``bias_match`` row.
+   * - 17
+     - The search kept the largest code whose in-phase response was positive, the code below the null, so
+       the residual reached a whole step (tt sample 18 at code 7, 23.8 dB, where code 8 gives 32.8 dB).
+     - high
+     - After the four signs, the code found and the next one up are compared by the size of their in-phase
+       responses and the smaller is kept.
+     - ``cancellation`` row over its 80 samples; ``tests/test_trim.py`` with the null just above and just
+       below a code.
