@@ -1,15 +1,21 @@
+import argparse
 import math
 import os
 import sys
 
-from gerlna import trim
 from gerlna.bench import Amplifier, corner_from_environment, print_figures
 from gerlna.measure import in_phase
+
+# Each code of the search is read from a transient capture, or with --read ac from an AC analysis at 30 MHz,
+# which is far cheaper on an extraction and takes the same phasor.
+parser = argparse.ArgumentParser()
+parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
+reading = parser.parse_args().read
 
 corner = corner_from_environment()
 with Amplifier("gerlna trim at the corner, then the injected-current response against the cancelling input grounded",
                corner, folder=os.environ.get("SIGNOFF_DIR")) as amplifier:
-    result = trim.trim(amplifier)
+    result = amplifier.trim(reading)
     responses = dict(result.responses)
     direction = responses[0] - responses[15]
     signs = {code: math.copysign(1, in_phase(responses[code], direction)) for code in (0, 15)}

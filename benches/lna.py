@@ -1,11 +1,16 @@
+import argparse
 import os
 
 from gerlna.bench import BAND, Amplifier, corner_from_environment, print_figures
 
+parser = argparse.ArgumentParser()
+parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
+reading = parser.parse_args().read
+
 corner = corner_from_environment()
 with Amplifier("gerlna production trim, then gain, noise figure and input match", corner,
                folder=os.environ.get("SIGNOFF_DIR")) as amplifier:
-    result = amplifier.production_trim()
+    result = amplifier.production_trim(reading)
 
     # Code held, then the corner's own supply and temperature
     amplifier.conditions(corner["vdd"], corner["temp"])

@@ -139,9 +139,19 @@ class Amplifier(_SessionBench):
     def capture(self):
         return self.held_capture()
 
-    def production_trim(self):
+    def production_trim(self, reading="capture"):
         self.conditions(**PRODUCTION)
-        return trim.trim(self)
+        return self.trim(reading)
+
+    def trim(self, reading="capture"):
+        """The procedure's search, each code read from a capture or, with reading="ac", from an AC analysis."""
+        if reading == "capture":
+            return trim.trim(self)
+        if reading != "ac":
+            raise ValueError(f"reading is 'capture' or 'ac', not {reading!r}")
+        result = trim.search(self.code_response)
+        self.set_code(result.code)
+        return result
 
     # SMALL-SIGNAL FIGURES
 
@@ -161,13 +171,22 @@ class Amplifier(_SessionBench):
 
     def injected_response(self):
         """Output over the injected test current at 30 MHz, by AC, with the test port enabled."""
+        output, generator, port = self._injected_ac()
+        return output / ((generator - port) / 10e3)
+
+    def code_response(self, code):
+        """Output over the test generator at one code by AC at 30 MHz, the phasor that a capture gives."""
+        self.set_code(code)
+        output, generator, _ = self._injected_ac()
+        return output / generator
+
+    def _injected_ac(self):
         self.set_test(True)
         self.session.alter("vinj", acmag=1.0)
         self.session.alter("vs", acmag=0.0)
         try:
             self.session.ac(TONE, TONE, 1, "lin")
-            current = (self.session.vector("v(inj)") - self.session.vector("v(test_in)")) / 10e3
-            return complex(self.session.vector("v(out)")[0] / current[0])
+            return tuple(complex(self.session.vector(name)[0]) for name in ("v(out)", "v(inj)", "v(test_in)"))
         finally:
             self.session.alter("vinj", acmag=0.0)
             self.session.alter("vs", acmag=1.0)

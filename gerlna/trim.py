@@ -1,6 +1,6 @@
 import dataclasses
 import math
-from typing import Protocol
+from typing import Callable, Protocol
 
 import numpy as np
 
@@ -55,53 +55,79 @@ def response(capture, frequency):
     return complex(result)
 
 
+def search(read: Callable[[int], complex]) -> TrimResult:
+    """Binary search for the code nearest the null, on read(code), the response at a code as a phasor.
+
+    The caller sets the code found; read may leave any code set.
+    """
+    responses = []
+
+    def measure(code):
+        value = read(code)
+        try:
+            value = complex(value)
+        except (TypeError, ValueError):
+            raise TrimError(f"the response at code {code} is not a phasor: {value!r}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise TrimError(f"the response at code {code} is {value}")
+        responses.append((code, value))
+        return value
+
+    # Direction of a rising code, which also absorbs any cable delay
+    lowest = measure(0)
+    highest = measure(LAST_CODE)
+    direction = lowest - highest
+    if direction == 0:
+        raise TrimError("codes 0 and 15 give the same response, so the trim has no effect")
+
+    def sign(value):
+        return 1 if in_phase(value, direction) > 0 else -1
+
+    if sign(lowest) == sign(highest):
+        code = LAST_CODE if sign(lowest) > 0 else 0
+        return TrimResult(code, True, (), tuple(responses))
+
+    # Successive approximation, most significant bit first
+    code = 0
+    signs = []
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        signs.append(sign(measure(trial)))
+        if signs[-1] > 0:
+            code = trial
+
+    # LAST STEP
+    # The bits leave the code below the null, up to a whole step away, so the code above competes on the size
+    # of its in-phase response. Both are already read: the code found is code 0 or its last positive trial, and
+    # the code above is the trial of its lowest clear bit, which came out negative. A noisy second read at
+    # code 15 can end the bits there, with no code above.
+    if code < LAST_CODE:
+        captured = dict(responses)
+        if abs(in_phase(captured[code + 1], direction)) < abs(in_phase(captured[code], direction)):
+            code += 1
+    return TrimResult(code, False, tuple(signs), tuple(responses))
+
+
 # The default wait is 20 us because 10 us left the servo short of settled after the step from code 0
 # to code 15 at slow_hot and slow_cold, and the sign at code 15 came out wrong.
 def trim(tester: Tester, frequency=30e6, settle=20e-6) -> TrimResult:
+    """The search on a tester's captures, each taken after settle at its code with the test port enabled."""
     settle = float(settle)
     if not settle >= SHORTEST_SETTLE:
         raise ValueError(f"settle must be at least {SHORTEST_SETTLE:g} s, not {settle:g} s")
     if not (math.isfinite(frequency) and frequency > 0):
         raise ValueError(f"frequency must be positive, not {frequency}")
 
-    responses = []
-
-    def measure(code):
+    def read(code):
         tester.set_code(code)
         tester.wait(settle)
-        result = response(tester.capture(), frequency)
-        responses.append((code, result))
-        return result
+        return response(tester.capture(), frequency)
 
     tester.set_test(True)
     try:
         tester.wait(settle)
-
-        # Direction of a rising code, which also absorbs any cable delay
-        lowest = measure(0)
-        highest = measure(LAST_CODE)
-        direction = lowest - highest
-        if direction == 0:
-            raise TrimError("codes 0 and 15 give the same response, so the trim has no effect")
-        low_sign = 1 if in_phase(lowest, direction) > 0 else -1
-        high_sign = 1 if in_phase(highest, direction) > 0 else -1
-
-        if low_sign == high_sign:
-            code = LAST_CODE if low_sign > 0 else 0
-            tester.set_code(code)
-            return TrimResult(code, True, (), tuple(responses))
-
-        # Successive approximation, most significant bit first
-        code = 0
-        signs = []
-        for bit in reversed(range(BITS)):
-            trial = code | 1 << bit
-            sign = 1 if in_phase(measure(trial), direction) > 0 else -1
-            signs.append(sign)
-            if sign > 0:
-                code = trial
-
-        tester.set_code(code)
-        return TrimResult(code, False, tuple(signs), tuple(responses))
+        result = search(read)
+        tester.set_code(result.code)
+        return result
     finally:
         tester.set_test(False)

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from gerlna.bench import Amplifier, code_levels
+from gerlna import trim
+from gerlna.bench import TONE, Amplifier, code_levels
 
-NODES = ("v(out)", "v(y)", "v(in)", "v(vbn2)", "v(vcas)", "v(vbp2)", "v(vg3)")
+NODES = ("v(out)", "v(y)", "v(in)", "v(xcore.vbn2)", "v(xcore.vcas)", "v(xcore.vbp2)", "v(xcore.vg3)")
 
 
 @pytest.fixture(scope="module")
@@ -34,3 +35,36 @@ def test_code_levels_follow_the_bits():
         code_levels(16, 1.2)
     with pytest.raises(ValueError):
         code_levels(-1, 1.2)
+
+
+# TWO WAYS TO READ A CODE
+
+def test_ac_reading_gives_the_phasor_of_a_capture(amplifier):
+    readings = {}
+    for code in (0, 8, 15):
+        amplifier.set_code(code)
+        amplifier.set_test(True)
+        try:
+            captured = trim.response(amplifier.capture(), TONE)
+        finally:
+            amplifier.set_test(False)
+        readings[code] = (captured, amplifier.code_response(code))
+    span = abs(readings[0][1] - readings[15][1])
+    assert span > 0.01
+    for captured, computed in readings.values():
+        assert abs(captured - computed) < 0.02 * span
+
+
+def test_ac_search_sets_the_code_it_found(amplifier):
+    result = amplifier.trim("ac")
+    assert not result.out_of_range
+    assert amplifier.code == result.code
+    assert [code for code, _ in result.responses][:2] == [0, 15]
+    assert len(result.responses) == 6
+
+
+def test_unknown_reading_is_refused(amplifier):
+    with pytest.raises(ValueError):
+        amplifier.trim("scope")
+    with pytest.raises(ValueError):
+        amplifier.code_response(16)

@@ -1,9 +1,8 @@
-import math
 
 import numpy as np
 import pytest
 
-from gerlna.trim import TrimError, TrimResult, response, trim
+from gerlna.trim import TrimError, TrimResult, response, search, trim
 
 FREQUENCY = 30e6
 DELAYS = [0.0, 5e-9, 10e-9, 20e-9, 33.3e-9]
@@ -70,15 +69,16 @@ class SyntheticTester:
 # SEARCH
 
 @pytest.mark.parametrize("delay", DELAYS)
-@pytest.mark.parametrize("null", [0.4, 3.3, 7.5, 8.2, 11.7, 14.6])
-def test_search_finds_the_code_below_the_null(null, delay):
+@pytest.mark.parametrize("null, code", [(0.4, 0), (3.3, 3), (7.7, 8), (8.2, 8), (11.7, 12), (14.6, 15)])
+def test_search_finds_the_code_nearest_the_null(null, code, delay):
     tester = SyntheticTester(null_at(null), delay)
     result = trim(tester, FREQUENCY)
     assert isinstance(result, TrimResult)
-    assert result.code == math.floor(null)
+    assert result.code == code
     assert not result.out_of_range
     assert len(result.signs) == 4
     assert tester.captures == 6
+    assert tester.events[-2:] == [("code", code), ("test", False)]
 
 
 @pytest.mark.parametrize("delay", DELAYS)
@@ -103,9 +103,9 @@ def test_a_convex_law_is_searched_on_its_own_steps():
     def law(code):
         return 0.7 + 0.02 * code + 0.0015 * code ** 2
 
-    for null in (2.5, 9.4, 13.9):
+    for null, code in ((2.5, 2), (9.4, 9), (13.6, 14)):
         tester = SyntheticTester(law(null), 15e-9, law=law)
-        assert trim(tester, FREQUENCY).code == math.floor(null)
+        assert trim(tester, FREQUENCY).code == code
 
 
 def test_cable_delay_would_fool_a_search_referred_to_the_injected_current():
@@ -116,7 +116,91 @@ def test_cable_delay_would_fool_a_search_referred_to_the_injected_current():
     tester.wait(10e-6)
     below_null = response(tester.capture(), FREQUENCY)
     assert below_null.real < 0  # the naive sign says "above the null"
-    assert trim(SyntheticTester(null_at(7.5), delay=10e-9), FREQUENCY).code == 7
+    assert trim(SyntheticTester(null_at(7.4), delay=10e-9), FREQUENCY).code == 7
+
+
+# LAST STEP
+# Field case for the last step: tt mismatch sample 18 landed at code 7 (23.8 dB of rejection) while code 8
+# gives 32.8 dB, because its capture at code 8 read a small negative in-phase response.
+
+def phasor_law(null, law=gain, delay=10e-9, quadrature=0.02):
+    rotation = 0.8 * np.exp(-2j * np.pi * FREQUENCY * delay)
+
+    def read(code):
+        read.codes.append(code)
+        return rotation * ((null - law(code)) + 1j * quadrature)
+
+    read.codes = []
+    return read
+
+
+def bits_code(signs):
+    """The code that the four signs alone give, before the last step."""
+    return sum(1 << bit for bit, sign in zip(reversed(range(4)), signs) if sign > 0)
+
+
+@pytest.mark.parametrize("law", [gain, lambda code: 0.7 + 0.05 * code], ids=["geometric", "linear"])
+@pytest.mark.parametrize("code", [1, 7, 8, 13])
+def test_last_step_keeps_the_smaller_of_the_two_codes(law, code):
+    # Just above the code: the bits find it and it stays
+    above = search(phasor_law(law(code) + 0.1 * (law(code + 1) - law(code)), law))
+    assert above.code == code
+    assert bits_code(above.signs) == code
+
+    # Just below the code: the bits find the code under it, and the last step moves up
+    read = phasor_law(law(code) - 0.1 * (law(code) - law(code - 1)), law)
+    below = search(read)
+    assert below.code == code
+    assert bits_code(below.signs) == code - 1
+    assert read.codes[:2] == [0, 15] and len(read.codes) == 6
+
+
+def test_last_step_moves_up_when_the_sign_at_the_code_above_is_read_wrong():
+    # Code 8 sits 0.2% of the span below the null, but its reading carries -0.5% of error
+    span = gain(0) - gain(15)
+    truth = phasor_law(gain(8) + 0.002 * abs(span))
+
+    def read(code):
+        error = -0.005 * abs(span) * 0.8 * np.exp(-2j * np.pi * FREQUENCY * 10e-9) if code == 8 else 0
+        return truth(code) + error
+
+    result = search(read)
+    assert bits_code(result.signs) == 7
+    assert result.code == 8
+
+
+def test_a_second_read_at_code_15_that_turns_positive_ends_there():
+    reads = {15: [complex(-0.1, 0), complex(0.02, 0)]}
+    result = search(lambda code: reads[code].pop(0) if code in reads else complex(14.7 - code, 0))
+    assert result.signs == (1, 1, 1, 1)
+    assert result.code == 15
+    assert not result.out_of_range
+
+
+def test_last_step_on_equal_sizes_keeps_the_code_found():
+    result = search(lambda code: complex(7.5 - code, 0.3))
+    assert result.code == 7
+
+
+def test_search_takes_the_same_code_from_captures_and_from_phasors():
+    for null in (0.3, 2.9, 6.1, 7.9, 9.5, 12.2, 14.8, -1.0, 16.0):
+        tester = SyntheticTester(null_at(null), 20e-9)
+        captured = trim(tester, FREQUENCY)
+        computed = search(phasor_law(null_at(null), delay=20e-9))
+        assert (captured.code, captured.signs, captured.out_of_range) == \
+            (computed.code, computed.signs, computed.out_of_range)
+        assert [code for code, _ in captured.responses] == [code for code, _ in computed.responses]
+
+
+@pytest.mark.parametrize("reading", [None, "garbled", float("nan"), complex(0, float("inf")), [1, 2]])
+def test_search_refuses_a_read_that_is_no_phasor(reading):
+    with pytest.raises(TrimError):
+        search(lambda code: reading if code == 15 else complex(1, 0))
+
+
+def test_search_refuses_a_trim_with_no_effect():
+    with pytest.raises(TrimError):
+        search(lambda code: complex(0.5, 0.1))
 
 
 # TESTER PROTOCOL
