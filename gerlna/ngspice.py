@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-LIBRARY = "/usr/local/lib/libngspice.so"
+LIBRARY = "/usr/local/lib/libngspice.so"  # unless NGSPICE_LIBRARY names another
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
@@ -33,6 +33,21 @@ class SimulationError(RuntimeError):
 
 class MeasureFailed(SimulationError):
     pass
+
+
+def library():
+    """The shared ngspice that sessions load: NGSPICE_LIBRARY, else LIBRARY, else one on the library path."""
+    named = os.environ.get("NGSPICE_LIBRARY")
+    if named:
+        if not Path(named).is_file():
+            raise SimulationError(f"NGSPICE_LIBRARY names {named}, which does not exist")
+        return named
+    if Path(LIBRARY).is_file():
+        return LIBRARY
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SimulationError(f"libngspice is neither at {LIBRARY} nor on the library path (NGSPICE_LIBRARY is not set)")
+    return found
 
 
 # KIT HEADER
@@ -141,6 +156,7 @@ class Session:
         self._process = None
         self._paused = False
         self._stop = None
+        self.library = library()
 
         self.deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
         self._log = open(self.log_path, "w")
@@ -183,7 +199,7 @@ class Session:
             folder = self.folder / "init"
             folder.mkdir(exist_ok=True)
             (folder / ".spiceinit").write_text("\n".join(_start_lines()) + "\n")
-        self._call("start", str(Path(folder).resolve()))
+        self._call("start", str(Path(folder).resolve()), self.library)
 
     # REQUESTS
 
@@ -483,11 +499,11 @@ class _Engine:
         lines, self.lines = self.lines, []
         return lines
 
-    def start(self, init_folder):
-        path = LIBRARY if Path(LIBRARY).is_file() else ctypes.util.find_library("ngspice")
-        if not path:
-            raise RuntimeError(f"libngspice is neither at {LIBRARY} nor on the library path")
-        library = ctypes.CDLL(path)
+    def start(self, init_folder, path):
+        try:
+            library = ctypes.CDLL(path)
+        except OSError as error:
+            raise RuntimeError(f"{path} can't be loaded as libngspice: {error}") from None
         library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]

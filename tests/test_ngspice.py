@@ -1,11 +1,13 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from gerlna import ngspice
 from gerlna.measure import noise_figure_db
 from gerlna.ngspice import MeasureFailed, Schedule, Session, SimulationError, corner_header, kit_header
 
@@ -329,3 +331,48 @@ def test_corner_header_prefers_the_sign_off_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
     with pytest.raises(SimulationError):
         corner_header()
+
+
+# SHARED LIBRARY
+
+def test_library_named_by_the_environment(monkeypatch, tmp_path):
+    link = tmp_path / "libngspice-elsewhere.so"
+    link.symlink_to(Path(ngspice.library()).resolve())
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(link))
+    with Session(deck("rc_sine"), tmp_path / "run") as session:
+        assert session.library == str(link)
+        session.ac(1 / (2 * math.pi * TAU), 1 / (2 * math.pi * TAU), points=1)
+        assert abs(session.vector("v(out)")[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+
+
+def test_library_defaults_to_the_installed_one(monkeypatch, tmp_path):
+    link = tmp_path / "libngspice.so"
+    link.symlink_to(Path(ngspice.library()).resolve())
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    monkeypatch.setattr(ngspice, "LIBRARY", str(link))
+    assert ngspice.library() == str(link)
+
+    monkeypatch.setattr(ngspice, "LIBRARY", str(tmp_path / "absent.so"))
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(SimulationError, match="neither at"):
+        ngspice.library()
+
+
+def test_missing_or_garbled_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(tmp_path / "absent.so"))
+    with pytest.raises(SimulationError, match="NGSPICE_LIBRARY names .*absent.so"):
+        Session(deck("rc_sine"), tmp_path / "absent")
+
+    text = tmp_path / "libngspice.so"
+    text.write_text("not a shared object\n")
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(text))
+    with pytest.raises(SimulationError, match="can't be loaded"):
+        Session(deck("rc_sine"), tmp_path / "garbled")
+
+
+def test_ci_checks_the_same_library(tmp_path):
+    environment = dict(os.environ, NGSPICE_LIBRARY=str(tmp_path / "absent.so"))
+    run = subprocess.run(["bash", str(Path(__file__).parent.parent / ".ci/run")], env=environment,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert f"libngspice is not at {tmp_path / 'absent.so'}" in run.stderr
