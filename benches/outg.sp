@@ -15,7 +15,7 @@ cain ain_drive ain 1
 vain ain_drive 0 dc 0 ac 0
 
 * OUTPUT HOLD
-* 1 F keeps out at its operating point and AC-grounds it; vout reads the current that the core
+* 1 F keeps out at its operating point and AC-grounds it. vout reads the current that the core
 * drives into the hold, or drives out itself for the conductance.
 vout out out_hold dc 0 ac 0
 chold out_hold 0 1
