@@ -7,7 +7,7 @@ from gerlna.bench import Amplifier, corner_from_environment, print_figures
 from gerlna.measure import in_phase
 
 # Each code of the search is read from a transient capture, or with --read ac from an AC analysis at 30 MHz,
-# the small-signal form of the same phasor at about a thirtieth of the CPU time.
+# the small-signal form of the same phasor at a few percent of the CPU time.
 parser = argparse.ArgumentParser()
 parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
 reading = parser.parse_args().read

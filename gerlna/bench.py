@@ -77,7 +77,7 @@ class _SessionBench:
     def inject(self, level):
         raise NotImplementedError
 
-    # A level of 0.1 V (10 uA peak) reads the in-phase response about 1% of the span of codes 0 to 15 below
+    # A level of 0.1 V (10 uA peak) reads the in-phase response about 1.2% of the span of codes 0 to 15 below
     # the AC analysis near the null at slow_cold, from the circuit's large-signal response, while 0.02 V agrees
     # within 0.1%. So the two readings can part on a near-tie of the last step.
     def held_capture(self, periods=20, skip=4, level=0.1):
