@@ -77,6 +77,9 @@ class _SessionBench:
     def inject(self, level):
         raise NotImplementedError
 
+    # A level of 0.1 V (10 uA peak) reads the in-phase response about 1.2% of the span of codes 0 to 15 below
+    # the AC analysis near the null at slow_cold, from the circuit's large-signal response, while 0.02 V agrees
+    # within 0.1%. So the two readings can part on a near-tie of the last step.
     def held_capture(self, periods=20, skip=4, level=0.1):
         """One capture of the test tone by a short transient from the operating point."""
         self.inject(level)
@@ -139,9 +142,19 @@ class Amplifier(_SessionBench):
     def capture(self):
         return self.held_capture()
 
-    def production_trim(self):
+    def production_trim(self, reading="capture"):
         self.conditions(**PRODUCTION)
-        return trim.trim(self)
+        return self.trim(reading)
+
+    def trim(self, reading="capture"):
+        """The procedure's search, each code read from a capture or, with reading="ac", from an AC analysis."""
+        if reading == "capture":
+            return trim.trim(self)
+        if reading != "ac":
+            raise ValueError(f"reading is 'capture' or 'ac', not {reading!r}")
+        result = trim.search(self.code_response)
+        self.set_code(result.code)
+        return result
 
     # SMALL-SIGNAL FIGURES
 
@@ -161,13 +174,22 @@ class Amplifier(_SessionBench):
 
     def injected_response(self):
         """Output over the injected test current at 30 MHz, by AC, with the test port enabled."""
+        output, generator, port = self._injected_ac()
+        return output / ((generator - port) / 10e3)
+
+    def code_response(self, code):
+        """Output over the test generator at one code by AC at 30 MHz, the phasor that a capture gives."""
+        self.set_code(code)
+        output, generator, _ = self._injected_ac()
+        return output / generator
+
+    def _injected_ac(self):
         self.set_test(True)
         self.session.alter("vinj", acmag=1.0)
         self.session.alter("vs", acmag=0.0)
         try:
             self.session.ac(TONE, TONE, 1, "lin")
-            current = (self.session.vector("v(inj)") - self.session.vector("v(test_in)")) / 10e3
-            return complex(self.session.vector("v(out)")[0] / current[0])
+            return tuple(complex(self.session.vector(name)[0]) for name in ("v(out)", "v(inj)", "v(test_in)"))
         finally:
             self.session.alter("vinj", acmag=0.0)
             self.session.alter("vs", acmag=1.0)
