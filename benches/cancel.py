@@ -1,16 +1,11 @@
-import argparse
 import math
 import os
 import sys
 
-from gerlna.bench import Amplifier, corner_from_environment, print_figures
+from gerlna.bench import Amplifier, corner_from_environment, print_figures, search_reading
 from gerlna.measure import in_phase
 
-# Each code of the search is read from a transient capture, or with --read ac from an AC analysis at 30 MHz,
-# the small-signal form of the same phasor at a few percent of the CPU time.
-parser = argparse.ArgumentParser()
-parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
-reading = parser.parse_args().read
+reading = search_reading()
 
 corner = corner_from_environment()
 with Amplifier("gerlna trim at the corner, then the injected-current response against the cancelling input grounded",

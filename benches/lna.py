@@ -1,11 +1,8 @@
-import argparse
 import os
 
-from gerlna.bench import BAND, Amplifier, corner_from_environment, print_figures
+from gerlna.bench import BAND, Amplifier, corner_from_environment, print_figures, search_reading
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
-reading = parser.parse_args().read
+reading = search_reading()
 
 corner = corner_from_environment()
 with Amplifier("gerlna production trim, then gain, noise figure and input match", corner,

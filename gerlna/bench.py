@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -63,6 +64,17 @@ def corner_from_environment():
     seed = value("seed", None)
     return {"process": value("process", "tt"), "vdd": float(value("vdd", 1.2)), "temp": float(value("temp", 27)),
             "res": value("res", "typ"), "cap": value("cap", "typ"), "seed": int(seed) if seed else None}
+
+
+def search_reading():
+    """How the bench's search reads each code: --read capture (the default) or --read ac.
+
+    The AC form is the small-signal phasor that the tester's correlation computes, at a few percent of the
+    CPU time of a transient capture.
+    """
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--read", choices=("capture", "ac"), default="capture", help="how the search reads each code")
+    return parser.parse_args().read
 
 
 def code_levels(code, vdd):
@@ -207,6 +219,11 @@ class Amplifier(_SessionBench):
             self.session.alter("vemf_level", dc=0.0)
 
 
+# Longest step of the powered-up transient. Against 1 ns, 5 ns moved every capture of a search by under 1% of
+# the code 0 to 15 span and the tone gain by 0.02 dB, at a third of the CPU time (schematic, tt); 10 ns
+# moved the captures by up to 4%.
+POWERED_MAX_STEP = 5e-9
+
 POWERED = """* SUPPLY AND REFERENCE
 * The reference current follows the supply while it ramps, as a bandgap-fed mirror would.
 vdd vdd 0 dc 0 external
@@ -316,7 +333,7 @@ class Macro(_SessionBench):
             self.schedules[pin].set(0.0, level, ramp)
         for pin in self.PINS:
             self.session.external(pin, self.schedules[pin])
-        self.session.tran(0.1e-9, stop, max_step=1e-9, until=ramp)
+        self.session.tran(0.1e-9, stop, max_step=POWERED_MAX_STEP, until=ramp)
         self.now = ramp
 
     def tone_gain(self, level, periods=30, skip=10):
