@@ -202,8 +202,11 @@ def resistor(canvas, name, kind, width, length, nets):
     return Item(name, cell, pins)
 
 
-def mim(canvas, name, side, nets):
-    """MIM capacitor with both plates brought down to Metal3 pads below it. nets is (top, bottom)."""
+def mim(canvas, name, side, nets, lead=True):
+    """MIM capacitor with both plates brought down to Metal3 pads below it. nets is (top, bottom).
+
+    Without lead, the top plate has no pad and is reached through a neighbour's plate.
+    """
     s = um(side)
     pcell = canvas.pcell("cmim", w="%gu" % side, l="%gu" % side)
     cell = canvas.layout.create_cell(name)
@@ -214,18 +217,21 @@ def mim(canvas, name, side, nets):
     bx0 = 0
     canvas.box(cell, "M5", bx0, -600, bx0 + pad, -2000 - pad)
     canvas.via(cell, "M3", "M5", bx0, -2000 - pad, bx0 + pad, -2000)
-    # top plate lead on TopMetal1, down to a Metal5 island
-    tx1 = s - 480
-    tx0 = tx1 - 2000
-    canvas.box(cell, "TM1", tx0, 1480, tx1, -2000 - pad - 200)
-    canvas.box(cell, "M5", tx0, -2000 - pad - 200, tx1, -1800)
-    canvas.cuts(cell, "TV1", tx0 + 420, -2000 - pad - 200 + 420, tx1 - 420, -1800 - 420, 420, 420)
-    canvas.via(cell, "M3", "M5", tx0, -2000 - pad - 200, tx1, -1800)
-    pins = [
-        (top, "M3", db.Box(tx0, -2000 - pad - 200, tx1, -1800), (tx0 + tx1) // 2 - STUB // 2, (tx0 + tx1) // 2 + STUB // 2),
-        (bottom, "M3", db.Box(bx0, -2000 - pad, bx0 + pad, -2000), bx0 + pad // 2 - STUB // 2, bx0 + pad // 2 + STUB // 2),
-    ]
-    return Item(name, cell, pins)
+    pins = [(bottom, "M3", db.Box(bx0, -2000 - pad, bx0 + pad, -2000), bx0 + pad // 2 - STUB // 2,
+             bx0 + pad // 2 + STUB // 2)]
+    if lead:
+        # top plate lead on TopMetal1, down to a Metal5 island
+        tx1 = s - 480
+        tx0 = tx1 - 2000
+        canvas.box(cell, "TM1", tx0, 1480, tx1, -2000 - pad - 200)
+        canvas.box(cell, "M5", tx0, -2000 - pad - 200, tx1, -1800)
+        canvas.cuts(cell, "TV1", tx0 + 420, -2000 - pad - 200 + 420, tx1 - 420, -1800 - 420, 420, 420)
+        canvas.via(cell, "M3", "M5", tx0, -2000 - pad - 200, tx1, -1800)
+        pins.insert(0, (top, "M3", db.Box(tx0, -2000 - pad - 200, tx1, -1800), (tx0 + tx1) // 2 - STUB // 2,
+                        (tx0 + tx1) // 2 + STUB // 2))
+    item = Item(name, cell, pins)
+    item.side = s
+    return item
 
 
 def tap(canvas, name, kind, net):

@@ -140,10 +140,10 @@ GROUPS.update({
     "inverter_p": ("ntap1", [("xmatch.xmp", 8)]),
     "bias_n": ("ptap1", [("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2), ("xbias.xmirror_diode", 1),
                          ("xbias.xmirror_out", 1)]),
-    "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]
-                + [("xinject.xmni", 1), ("xinject.xmns", 1)]),
-    "logic_p": ("ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]
-                + [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
+    "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]),
+    "logic_p": ("ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]),
+    "inject_n": ("ptap1", [("xinject.xmni", 1), ("xinject.xmns", 1)]),
+    "inject_p": ("ntap1", [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
     "bias_p": ("ntap1", [("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
                + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
              + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8),
@@ -151,45 +151,68 @@ GROUPS.update({
     "servo": ("ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
     "mb2a": ("ntap1", [("xcancel.xmb2", 20)] * 3),
     "mb2b": ("ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
-    "res0": (None, ["xbias.xcascode_resistor", "xcancel.xrb2a", "xadder.xrb3a", "xcancel.xrb2b", "xadder.xrb3b"]),
-    "res1": (None, ["xbias.xlevel_resistor", "xbias.xcascode_filter", "xcancel.xrfb", "xcancel.xrfs", "xmatch.xrf"]),
-    "res2": (None, ["xbias.xsense_resistor"]),
+    "res0": (None, ["xbias.xcascode_resistor", "xbias.xlevel_resistor", "xbias.xcascode_filter"]),
+    "res1": (None, ["xcancel.xrfb", "xcancel.xrfs"]),
+    "sense": (None, ["xbias.xsense_resistor"]),
+    "rb2": (None, ["xcancel.xrb2a", "xcancel.xrb2b"]),
+    "rb3": (None, ["xadder.xrb3a", "xadder.xrb3b"]),
+    "feedback": (None, ["xmatch.xrf", "xmatch.xcf"]),
     "cc2": (None, ["xcancel.xcc2" + unit for unit in "abcd"]),
     "cc3": (None, ["xadder.xcc3" + unit for unit in "abcd"]),
     "comp": (None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
     "caps": (None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
-                    "xbias.xsense_cap", "xmatch.xcf"]),
+                    "xbias.xsense_cap"]),
 })
 
 # Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
-# tail well and its buried layer clear of the NMOS and of the wells on vdd. The signal path sits
-# in the upper rows and at their right ends, next to the trunks, and the Cc2 and Cc3 units fill
-# rows of their own, so that X and Y share no long parallel run: their coupling adds to Cf.
+# tail well and its buried layer clear of the NMOS and of the wells on vdd. The signal path takes
+# the upper rows: M2 under its Cc2 units, then the inverter and Rf between the X and Y halves, then
+# M3 under its Cc3 units, and the rows on out last, next to the port.
 ROWS = [
     ["dac0", "logic_n", "logic_p"],
     ["dac1", "bias_n"],
     ["dac2", "servo"],
     ["dac3", "bias_p"],
-    ["mb2a", "mb2b"],
-    ["res2", "m2", "m2b", "m3", "inverter_n", "inverter_p"],
     ["res0"],
     ["res1"],
     ["caps"],
     ["comp"],
-    ["cc3"],
+    ["rb2", "m2"],
     ["cc2"],
+    ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback"],
+    ["rb3", "m3", "m2b"],
+    ["cc3"],
+    ["mb2a", "sense"],
+    ["mb2b"],
 ]
 GROUP_GAP = 6000
+
+# Rows pushed to the right end, next to the trunks, so that their signal tracks stay short
+RIGHT = ["rb2_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback", "rb3_m3_m2b", "mb2a_sense", "mb2b"]
+
+# PRIVATE NETS
+# g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
+# reaching the gates and Rb ends below it and one Cc bottom-plate tab above it.
+PRIVATE = {"g2": "rb2_m2", "g3": "rb3_m3_m2b"}
+BUS = 400
+
+# COUPLING FIELDS
+# The units of Cc2 and of Cc3 are joined plate to plate: bottom plates on Metal5, top plates on
+# TopMetal1. Only the unit next to the trunks keeps its top-plate lead, so cin and ain have no
+# track along the field.
+FIELDS = ["cc2", "cc3"]
+BRIDGE = (20000, 40000)     # height of the plate bridges within a unit
 
 TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the latch-up distance
 
 # NET WIDTHS
-TRACK = {"vdd": 2000, "vss": 2000, "out": 1500, "d2": 1000}
-TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain")}
-TRUNK = {"vdd": 4000, "vss": 4000, "out": 2000}
-# A trunk on vss parts the X nets from the Y nets.
-TRUNK_ORDER = ["vdd", "in", "fb", "cin", "vss", "y", "ain"] + PORTS[7:] + [
-    "g2", "g3", "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
+TRACK = {"vdd": 2000, "vss": 2000, "out": 1000, "d2": 1000}
+TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain", "out")}
+TRUNK = {"vdd": 4000, "vss": 4000, "out": 1200}
+# A trunk on vss parts the X nets from the Y nets, and the test pins and vdd part Y from out.
+TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "vdd", "out", "vbs_drive", "vbs_load",
+               "iref", "trim3", "trim2", "trim1", "trim0"] + [
+    "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
     "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "en_b",
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0_on", "trim1_on", "trim2_on", "trim3_on",
 ] + ["unit%d" % unit for unit in UNITS]
@@ -219,7 +242,8 @@ def items_of(canvas, row_name, tie, entries):
             continue
         if isinstance(entry, str):
             nets, side = CAP[entry]
-            drawn.append(mim(canvas, name(), side, nets.split()))
+            lead = row_name not in FIELDS or entry == entries[-1]
+            drawn.append(mim(canvas, name(), side, nets.split(), lead=lead))
             continue
         if entry[0] == "dummy":
             kind, _, body, finger, length, _ = MOS[entry[1]]
@@ -252,12 +276,50 @@ def draw(canvas):
             items += [GROUP_GAP] if items else []
             items += items_of(canvas, group, tie, entries)
         rows.append(Row("_".join(groups), items))
+    widest = max(row.width for row in rows)
+    for row in rows:
+        if row.name in RIGHT:
+            shift = widest - row.width
+            row.x = [(item, x + shift) for item, x in row.x]
+            row.width = widest
     for device, (_, _, _, _, _, fingers) in MOS.items():
         if FINGERS.get(device) != fingers:
             raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))
-    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE)
+    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE)
     plan.place(rows, PORTS, TRUNK_ORDER)
+    for row in rows:
+        if row.name in FIELDS:
+            bridges(canvas, core, plan, row)
+    for net, row in PRIVATE.items():
+        bus(canvas, core, plan, net, plan.spans[row][1] + 400)
     return core, plan
+
+
+def bridges(canvas, cell, plan, row):
+    """Join the plates of neighbouring units of a coupling field."""
+    base = plan.spans[row.name][0]
+    units = sorted((x, base - item.bbox.bottom, item) for item, x in row.x)
+    y0, y1 = BRIDGE
+    for (xa, ya, a), (xb, yb, b) in zip(units, units[1:]):
+        canvas.box(cell, "M5", xa + a.side + 600, ya + y0, xb - 600, ya + y1)
+        canvas.box(cell, "TM1", xa + a.side - 390, ya + y0, xb + 390, ya + y1)
+
+
+def bus(canvas, cell, plan, net, y):
+    """Metal4 bus at y with a riser to each device pin of the net and to the nearest plate tab."""
+    devices = [pin for pin in plan.pins[net] if pin[0] == "M2"]
+    middle = sum(pin[2] + pin[3] for pin in devices) // (2 * len(devices))
+    tabs = [pin for pin in plan.pins[net] if pin[0] == "M3"]
+    tab = min(tabs, key=lambda pin: abs(pin[2] - middle))
+    x0, x1 = None, None
+    for metal, pin, sx0, sx1 in devices + [tab]:
+        # a capacitor tab already holds Metal4 in its via stack; the Metal3 landing is widened to its least area
+        if metal == "M2":
+            canvas.via(cell, "M2", "M4", sx0 - 50, pin.bottom, sx1 + 50, pin.top)
+        canvas.box(cell, "M4", sx0, min(pin.center().y, y), sx1, max(pin.center().y, y + BUS))
+        x0 = sx0 if x0 is None else min(x0, sx0)
+        x1 = sx1 if x1 is None else max(x1, sx1)
+    canvas.box(cell, "M4", x0, y, x1, y + BUS)
 
 
 def top(canvas, core, plan):

@@ -33,14 +33,17 @@ class Row:
 
 
 class Plan:
-    def __init__(self, canvas, cell, track_width, trunk_width, track_space):
+    def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=()):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
         self.trunk_width = trunk_width
         self.track_space = track_space
+        self.private = set(private)
         self.tracks = {}    # net: bottom and top of its track in each channel
         self.trunks = {}
+        self.pins = {net: [] for net in private}    # placed pins of the nets wired apart
+        self.spans = {}     # row name: bottom and top of its items
 
     def tw(self, net):
         return self.track_width.get(net, 300)
@@ -53,6 +56,8 @@ class Plan:
         count = {}
         for row in rows:
             for net in row.nets():
+                if net in self.private:
+                    continue
                 count[net] = count.get(net, 0) + 1
         self.global_nets = [net for net in order if count.get(net, 0) > 1 or net in ports]
         missing = [net for net in count if (count[net] > 1 or net in ports) and net not in order]
@@ -84,12 +89,13 @@ class Plan:
 
     def row(self, row, y):
         canvas, cell = self.canvas, self.cell
-        nets = row.nets()
+        nets = [net for net in row.nets() if net not in self.private]
         # tracks from the top of the channel down, busiest nets nearest the row
         weight = {net: 0 for net in nets}
         for item, _ in row.x:
             for pin in item.pins:
-                weight[pin[0]] += 1
+                if pin[0] in weight:
+                    weight[pin[0]] += 1
         nets.sort(key=lambda net: -weight[net])
         height = sum(self.tw(net) + self.ts(net) for net in nets)
         base = y + height + ROW_MARGIN
@@ -114,6 +120,9 @@ class Plan:
             for net, metal, pin, sx0, sx1 in item.pins:
                 pin = pin.moved(dx, dy)
                 sx0, sx1 = sx0 + dx, sx1 + dx
+                if net in self.private:
+                    self.pins[net].append((metal, pin, sx0, sx1))
+                    continue
                 t0, t1 = track[net]
                 canvas.box(cell, "M3", sx0, t0, sx1, pin.top)
                 if metal == "M2":
@@ -121,6 +130,7 @@ class Plan:
                 canvas.via(cell, "M2", "M3", sx0, t0, sx1, t1)
                 spans[net] += [sx0, sx1]
 
+        self.spans[row.name] = (base, top)
         for net in nets:
             t0, t1 = track[net]
             x0, x1 = min(spans[net]), max(spans[net])
