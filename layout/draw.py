@@ -114,10 +114,11 @@ STUB = 300      # width of a Metal3 stub
 STUB_SPACE = 400
 
 
-def mos(canvas, name, kind, finger, length, fingers, nets, body=None):
+def mos(canvas, name, kind, finger, length, fingers, nets, body=None, gate_stubs=None):
     """Transistor with its gates, sources and drains joined on Metal2 bars.
 
-    nets is (drain, gate, source). Source columns are the even ones of the PCell.
+    nets is (drain, gate, source). Source columns are the even ones of the PCell. gate_stubs limits
+    the gate's stubs, which cross the drain bar, to that many spread over the width.
     """
     wf, lg = um(finger), um(length)
     pitch = lg + 380
@@ -167,12 +168,17 @@ def mos(canvas, name, kind, finger, length, fingers, nets, body=None):
     order = ["g", "d", "s"]
     repeats = max(1, (x1 - x0 + STUB_SPACE) // (count * (STUB + STUB_SPACE)))
     total = count * repeats
+    keys = [order[k % count] for k in range(total)]
+    if gate_stubs is not None:
+        keep = {round((j + 0.5) * repeats / gate_stubs - 0.5) for j in range(gate_stubs)}
+        keys = [key if key != "g" or k // count in keep else None for k, key in enumerate(keys)]
     span = (x1 - x0 - total * STUB) // (total - 1) // GRID * GRID
     pins = []
     drain, gate, source = nets
     netmap = {"d": drain, "g": gate, "s": source}
-    for k in range(total):
-        key = order[k % count]
+    for k, key in enumerate(keys):
+        if key is None:
+            continue
         sx = x0 + k * (STUB + span)
         pins.append((netmap[key], "M2", db.Box(*bars[key]), sx, sx + STUB))
     well = None

@@ -203,12 +203,16 @@ BUS = 400
 FIELDS = ["cc2", "cc3"]
 BRIDGE = (20000, 40000)     # height of the plate bridges within a unit
 
+# One gate stub a piece where the gate stubs would cross the out bar in numbers
+GATE_STUBS = {"xcancel.xmb2": 1, "xcancel.xmbs": 1, "xcancel.xm2b": 1}
+
 TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the latch-up distance
 
 # NET WIDTHS
 TRACK = {"vdd": 2000, "vss": 2000, "out": 1000, "d2": 1000}
 TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain", "out")}
 TRUNK = {"vdd": 4000, "vss": 4000, "out": 1200}
+TRUNK_SPACE = {"y": 2400, "ain": 2400}
 # A trunk on vss parts the X nets from the Y nets, and the test pins and vdd part Y from out.
 TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "vdd", "out", "vbs_drive", "vbs_load",
                "iref", "trim3", "trim2", "trim1", "trim0"] + [
@@ -252,7 +256,8 @@ def items_of(canvas, row_name, tie, entries):
             kind, nets, body, finger, length, _ = MOS[entry[0]]
             nets, fingers = nets.split(), entry[1]
             FINGERS[entry[0]] = FINGERS.get(entry[0], 0) + fingers
-        item = mos(canvas, name(), kind, finger, length, fingers, nets, body=body)
+        gate_stubs = GATE_STUBS.get(entry[0]) if entry[0] != "dummy" else None
+        item = mos(canvas, name(), kind, finger, length, fingers, nets, body=body, gate_stubs=gate_stubs)
         if since and since + item.bbox.width() > TAP_PITCH:
             add_tie()
             since = 0
@@ -285,7 +290,7 @@ def draw(canvas):
     for device, (_, _, _, _, _, fingers) in MOS.items():
         if FINGERS.get(device) != fingers:
             raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))
-    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE)
+    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE, trunk_space=TRUNK_SPACE)
     plan.place(rows, PORTS, TRUNK_ORDER)
     for row in rows:
         if row.name in FIELDS:

@@ -33,13 +33,14 @@ class Row:
 
 
 class Plan:
-    def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=()):
+    def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=(), trunk_space=None):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
         self.trunk_width = trunk_width
         self.track_space = track_space
         self.private = set(private)
+        self.trunk_space = trunk_space or {}
         self.tracks = {}    # net: bottom and top of its track in each channel
         self.trunks = {}
         self.pins = {net: [] for net in private}    # placed pins of the nets wired apart
@@ -65,10 +66,14 @@ class Plan:
             raise ValueError("no trunk place for %s" % missing)
 
         x = max(row.width for row in rows) + 3000
+        previous = None
         for net in self.global_nets:
             width = self.trunk_width.get(net, 400)
+            if previous:
+                x += max(self.trunk_space.get(previous, TRUNK_SPACE), self.trunk_space.get(net, TRUNK_SPACE))
             self.trunks[net] = [x, x + width]
-            x += width + TRUNK_SPACE
+            x += width
+            previous = net
 
         y = 0
         for row in rows:
