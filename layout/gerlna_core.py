@@ -305,7 +305,7 @@ def bridges(canvas, cell, plan, row):
     base = plan.spans[row.name][0]
     units = sorted((x, base - item.bbox.bottom, item) for item, x in row.x)
     y0, y1 = BRIDGE
-    for (xa, ya, a), (xb, yb, b) in zip(units, units[1:]):
+    for (xa, ya, a), (xb, _, b) in zip(units, units[1:]):
         canvas.box(cell, "M5", xa + a.side + 600, ya + y0, xb - 600, ya + y1)
         canvas.box(cell, "TM1", xa + a.side - 390, ya + y0, xb + 390, ya + y1)
 
