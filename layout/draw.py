@@ -114,10 +114,11 @@ STUB = 300      # width of a Metal3 stub
 STUB_SPACE = 400
 
 
-def mos(canvas, name, kind, finger, length, fingers, nets, body=None):
+def mos(canvas, name, kind, finger, length, fingers, nets, body=None, gate_stubs=None):
     """Transistor with its gates, sources and drains joined on Metal2 bars.
 
-    nets is (drain, gate, source). Source columns are the even ones of the PCell.
+    nets is (drain, gate, source). Source columns are the even ones of the PCell. gate_stubs limits
+    the gate's stubs, which cross the drain bar, to that many spread over the width.
     """
     wf, lg = um(finger), um(length)
     pitch = lg + 380
@@ -167,12 +168,17 @@ def mos(canvas, name, kind, finger, length, fingers, nets, body=None):
     order = ["g", "d", "s"]
     repeats = max(1, (x1 - x0 + STUB_SPACE) // (count * (STUB + STUB_SPACE)))
     total = count * repeats
+    keys = [order[k % count] for k in range(total)]
+    if gate_stubs is not None:
+        keep = {round((j + 0.5) * repeats / gate_stubs - 0.5) for j in range(gate_stubs)}
+        keys = [key if key != "g" or k // count in keep else None for k, key in enumerate(keys)]
     span = (x1 - x0 - total * STUB) // (total - 1) // GRID * GRID
     pins = []
     drain, gate, source = nets
     netmap = {"d": drain, "g": gate, "s": source}
-    for k in range(total):
-        key = order[k % count]
+    for k, key in enumerate(keys):
+        if key is None:
+            continue
         sx = x0 + k * (STUB + span)
         pins.append((netmap[key], "M2", db.Box(*bars[key]), sx, sx + STUB))
     well = None
@@ -202,8 +208,11 @@ def resistor(canvas, name, kind, width, length, nets):
     return Item(name, cell, pins)
 
 
-def mim(canvas, name, side, nets):
-    """MIM capacitor with both plates brought down to Metal3 pads below it. nets is (top, bottom)."""
+def mim(canvas, name, side, nets, lead=True):
+    """MIM capacitor with both plates brought down to Metal3 pads below it. nets is (top, bottom).
+
+    Without lead, the top plate has no pad and is reached through a neighbour's plate.
+    """
     s = um(side)
     pcell = canvas.pcell("cmim", w="%gu" % side, l="%gu" % side)
     cell = canvas.layout.create_cell(name)
@@ -214,18 +223,21 @@ def mim(canvas, name, side, nets):
     bx0 = 0
     canvas.box(cell, "M5", bx0, -600, bx0 + pad, -2000 - pad)
     canvas.via(cell, "M3", "M5", bx0, -2000 - pad, bx0 + pad, -2000)
-    # top plate lead on TopMetal1, down to a Metal5 island
-    tx1 = s - 480
-    tx0 = tx1 - 2000
-    canvas.box(cell, "TM1", tx0, 1480, tx1, -2000 - pad - 200)
-    canvas.box(cell, "M5", tx0, -2000 - pad - 200, tx1, -1800)
-    canvas.cuts(cell, "TV1", tx0 + 420, -2000 - pad - 200 + 420, tx1 - 420, -1800 - 420, 420, 420)
-    canvas.via(cell, "M3", "M5", tx0, -2000 - pad - 200, tx1, -1800)
-    pins = [
-        (top, "M3", db.Box(tx0, -2000 - pad - 200, tx1, -1800), (tx0 + tx1) // 2 - STUB // 2, (tx0 + tx1) // 2 + STUB // 2),
-        (bottom, "M3", db.Box(bx0, -2000 - pad, bx0 + pad, -2000), bx0 + pad // 2 - STUB // 2, bx0 + pad // 2 + STUB // 2),
-    ]
-    return Item(name, cell, pins)
+    pins = [(bottom, "M3", db.Box(bx0, -2000 - pad, bx0 + pad, -2000), bx0 + pad // 2 - STUB // 2,
+             bx0 + pad // 2 + STUB // 2)]
+    if lead:
+        # top plate lead on TopMetal1, down to a Metal5 island
+        tx1 = s - 480
+        tx0 = tx1 - 2000
+        canvas.box(cell, "TM1", tx0, 1480, tx1, -2000 - pad - 200)
+        canvas.box(cell, "M5", tx0, -2000 - pad - 200, tx1, -1800)
+        canvas.cuts(cell, "TV1", tx0 + 420, -2000 - pad - 200 + 420, tx1 - 420, -1800 - 420, 420, 420)
+        canvas.via(cell, "M3", "M5", tx0, -2000 - pad - 200, tx1, -1800)
+        pins.insert(0, (top, "M3", db.Box(tx0, -2000 - pad - 200, tx1, -1800), (tx0 + tx1) // 2 - STUB // 2,
+                        (tx0 + tx1) // 2 + STUB // 2))
+    item = Item(name, cell, pins)
+    item.side = s
+    return item
 
 
 def tap(canvas, name, kind, net):
