@@ -21,10 +21,11 @@ let code = (v(trim3) gt 0.6)*8 + (v(trim2) gt 0.6)*4 + (v(trim1) gt 0.6)*2 + (v(
 let saturated_ua = -1e6*i(vreference)
 
 * LOWEST UNIT DRAIN
-let fixed = min(min(v(xdut.xcore.xbias.unit0), v(xdut.xcore.xbias.unit1)), v(xdut.xcore.xbias.unit2))
-let trim3 = min(min(min(v(xdut.xcore.xbias.unit12), v(xdut.xcore.xbias.unit13)), min(v(xdut.xcore.xbias.unit14), v(xdut.xcore.xbias.unit15))), min(min(v(xdut.xcore.xbias.unit16), v(xdut.xcore.xbias.unit17)), min(v(xdut.xcore.xbias.unit18), v(xdut.xcore.xbias.unit19))))
-let trim2 = min(min(v(xdut.xcore.xbias.unit20), v(xdut.xcore.xbias.unit21)), min(v(xdut.xcore.xbias.unit22), v(xdut.xcore.xbias.unit23)))
-let trim10 = min(min(v(xdut.xcore.xbias.unit24), v(xdut.xcore.xbias.unit25)), v(xdut.xcore.xbias.unit26))
+* Net names of the core's extraction, where the layout names each unit drain.
+let fixed = min(min(v(xdut.xcore.xbias_unit0), v(xdut.xcore.xbias_unit1)), v(xdut.xcore.xbias_unit2))
+let trim3 = min(min(min(v(xdut.xcore.xbias_unit12), v(xdut.xcore.xbias_unit13)), min(v(xdut.xcore.xbias_unit14), v(xdut.xcore.xbias_unit15))), min(min(v(xdut.xcore.xbias_unit16), v(xdut.xcore.xbias_unit17)), min(v(xdut.xcore.xbias_unit18), v(xdut.xcore.xbias_unit19))))
+let trim2 = min(min(v(xdut.xcore.xbias_unit20), v(xdut.xcore.xbias_unit21)), min(v(xdut.xcore.xbias_unit22), v(xdut.xcore.xbias_unit23)))
+let trim10 = min(min(v(xdut.xcore.xbias_unit24), v(xdut.xcore.xbias_unit25)), v(xdut.xcore.xbias_unit26))
 let drain_mv = 1e3*min(min(fixed, trim3), min(trim2, trim10))
 let vbp2_mv = 1e3*v(xdut.xcore.vbp2)
 

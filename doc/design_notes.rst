@@ -144,9 +144,9 @@ on the schematic. Rb2 and Rfb count their parallel units together.
 M2 is now the largest term, and about 44% of its noise at 10 MHz is flicker noise. A longer M2 would cut it,
 but it raises the input capacitance and moves the trim code, so it is not part of these changes.
 
-The start-up figures below come from the ``startup`` deck with its probes renamed to the core's nets
-(``xdut.xcore.vbn2`` and the like, ``xdut.vbs`` for the servo node), because the deck as committed still names
-the nets of the earlier top level and fails at every corner.
+Until commit 7bcc67f the ``startup`` deck still named the nets of the earlier top level and failed at every
+corner, so the start-up figures below come from a copy with the core's net names (``xdut.xcore.vbn2`` and the
+like, ``xdut.vbs`` for the servo node).
 
 DAC headroom figure
 -------------------
@@ -240,3 +240,54 @@ mismatch samples a corner, and the nominal circuit once a corner (``--samples 0`
 
 The supply current at tt is 4.66 mA. Every sample at every corner had its null inside codes 0 to 15 (code 0
 and code 15 gave opposite signs).
+
+Probes lost in the core split
+-----------------------------
+
+When the five blocks moved into ``gerlna_core`` (commit e2dab28), the ``startup``, ``outg`` and ``biasmatch``
+decks still probed nets and devices of the earlier top level and failed at every corner. ``startup`` now
+probes the core's nets, and ``outg`` and ``biasmatch`` measure through the core's pins, because device probes
+don't resolve on the flat extraction: gm2 is the current into out, held, over a drive on cin, gm3 the same
+through ain, and the total conductance is read at out with both inputs AC-grounded. Through the pins gm2
+reads 30.2 mS at tt against 34.1 mS from the device probe, since the cascode and the Cc2 divider sit between
+M2 and out, and gm2/gm3 reads 15.5 against 17.4 (schematic, ``signoff sim``, commit 3ea58fd).
+
+X to Y coupling in the first floorplan
+--------------------------------------
+
+The first drawn core ran the X nets (in, fb, cin) and the Y nets (y, ain) on neighbouring trunks and tracks,
+and the extraction coupled them by 66 fF, more than Cf itself, in parallel with Cf. The signal path moved to
+the upper rows next to the trunks, Cc2 and Cc3 got rows of their own, and a vss trunk now runs between the X
+and the Y trunks. The coupling fell to 9 fF (``signoff extract signoff/gerlna_core.toml``, commit 8dfab03).
+
+Signal-node parasitics of the drawn core
+----------------------------------------
+
+On the first extraction with the noise repairs (commit 7bcc67f, ``signoff sim signoff/gerlna.toml lna``) the
+gain at slow_hot fell from 15.14 dB on the schematic to 13.89 dB, under the 14 dB limit, and S11 at slow_cold
+rose from -11.77 to -7.76 dB, over the -8 dB limit. The wiring on g2 and g3 was 317 and 287 fF, out carried
+444 fF, and g2 was coupled to out by 23 fF, which M2's gain of about 10 turns into some 250 fF at X. g2 also
+saw 15.5 fF to g3 and 17 fF to test_in, and Mb2's gate stubs crossed out with 159 fF to its gate.
+
+g2 and g3 now run on short Metal4 buses of their own above their devices, with no track or trunk. The Cc2
+and Cc3 units are joined plate to plate, the X rows are stacked below the Y rows with vss trunks between them
+and out, and Mb2, Mbs and M2b have one gate stub a piece. On the extraction at commit 91fcc61 g2 and g3 carry
+170 and 160 fF, of which about 140 fF each is the Metal5 bottom plates of the four Cc units (the kit's
+cap_cmim model has none, so the schematic carried none), out carries 248 fF, and the couplings from g2 to out,
+g3, y and test_in are under 0.2 fF. The gain at slow_hot is 14.73 dB and S11 at slow_cold -9.44 dB.
+
+Trim search on the extraction
+-----------------------------
+
+Magic writes one device a finger, so the extraction holds 402 transistors against 116 device lines in the
+schematic. One search by transient captures took about 140 CPU-s at tt on it, against 25 s on the schematic,
+and the function bench took 932 CPU-s at tt (``signoff sim``, commit 7bcc67f). The cancellation row's 80
+searches alone would then have taken about 190 CPU-minutes. The searches of the ``lna``, ``largesignal`` and
+``cancel`` benches now read each code from an AC analysis at 30 MHz (the phasor that the tester's correlation
+computes, about 8 s a bench on the extraction), and the function bench keeps its transient captures with the
+real waits, with a 5 ns longest step instead of 1 ns. On the schematic at tt the AC and capture readings gave
+the same code on the nominal instance at tt, slow_hot and fast_cold and on five tt samples. They differed by
+one code, each time in a near-tie of the last step: at slow_cold nominal (27.7 dB of rejection by captures
+against 29.0 dB by AC), on tt sample 10 (30.17 against 29.97 dB) and on slow_hot samples 1 and 15 of the
+production trim (noise figures within 0.008 dB). At slow_cold, codes 12 and 13, the 10 uA test tone makes a
+capture read about 1.2% of the code span lower than AC, while a tone of a fifth of that agrees within 0.07%.

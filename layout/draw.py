@@ -81,6 +81,12 @@ class Canvas:
         cell.shapes(self.layout.layer(number, 25)).insert(text)
 
 
+    def name(self, cell, metal, net, x0, y0, x1, y1):
+        """Text alone on an inner net, so the extraction keeps its schematic name for probes."""
+        text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        cell.shapes(self.layout.layer(LAYERS[metal][0], 25)).insert(text)
+
+
 def shapes_of(canvas, cell, name):
     boxes = []
     layer = canvas.layer(name)

@@ -297,6 +297,12 @@ def draw(canvas):
             bridges(canvas, core, plan, row)
     for net, row in PRIVATE.items():
         bus(canvas, core, plan, net, plan.spans[row][1] + 400)
+
+    # NAMED INNER NETS
+    # The DAC units of one group are interchangeable to LVS, so their drains are named here for the
+    # headroom bench's probes.
+    for unit in UNITS:
+        canvas.name(core, "M3", "xbias_unit%d" % unit, *plan.stubs["unit%d" % unit])
     return core, plan
 
 

@@ -42,6 +42,7 @@ class Plan:
         self.private = set(private)
         self.trunk_space = trunk_space or {}
         self.tracks = {}    # net: bottom and top of its track in each channel
+        self.stubs = {}     # net: its first Metal3 stub, where an inner net is named
         self.trunks = {}
         self.pins = {net: [] for net in private}    # placed pins of the nets wired apart
         self.spans = {}     # row name: bottom and top of its items
@@ -130,6 +131,7 @@ class Plan:
                     continue
                 t0, t1 = track[net]
                 canvas.box(cell, "M3", sx0, t0, sx1, pin.top)
+                self.stubs.setdefault(net, (sx0, t0, sx1, pin.top))
                 if metal == "M2":
                     canvas.via(cell, "M2", "M3", sx0, pin.bottom, sx1, pin.top)
                 canvas.via(cell, "M2", "M3", sx0, t0, sx1, t1)
