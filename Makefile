@@ -36,7 +36,7 @@ clean:
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives slow_cold_high
 CROSSING_BENCHES := lna loop servo startup supply largesignal cancel
 
-crossings:
+crossings: gds
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner; \
 	done; done
