@@ -27,8 +27,8 @@ First review
      - Full output conductance budgeted, Rf raised, M2 cascoded (the
        simulated gds2 alone was 4 mS, so the gds2 target could not be met by
        length), long-L Mb2 with an AC-grounded gate.
-     - ``gain`` row at every corner; ``outg`` bench prints each conductance at
-       out.
+     - ``gain`` row at every corner; the ``outg`` bench prints gm3 and the
+       total conductance at out, measured through the core's pins.
    * - 2
      - I(M3) was the small difference of two 2 mA mirrors, so mirror mismatch
        reached the cancelling ratio about eight times over.
@@ -133,7 +133,10 @@ Second review
      - high
      - The whole macro is to be drawn as one top cell with the matched pairs
        in shared arrays, and the rows simulated on its extraction.
-     - Not built yet: listed in ``signoff/pending``.
+     - The drawn core ``gerlna_core`` holds M2 with its replica in common
+       centroid and M3 beside its replica; DRC and LVS in
+       ``signoff/gerlna_core.toml``, and every locked row runs on its
+       extraction.
 
 Review of the first cut
 -----------------------
@@ -203,6 +206,7 @@ limit was eased.
        the residual reached a whole step (tt sample 18 at code 7, 23.8 dB, where code 8 gives 32.8 dB).
      - high
      - After the four signs, the code found and the next one up are compared by the size of their in-phase
-       responses and the smaller is kept.
+       responses and the smaller is kept. Both codes are always among the search's own captures (the code
+       above is the failed trial of the lowest clear bit), so no capture is added.
      - ``cancellation`` row over its 80 samples; ``tests/test_trim.py`` with the null just above and just
        below a code.

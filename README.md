@@ -26,32 +26,42 @@ so the inverter's drain noise cancels at the output when gm2/gm3 = 1 + Rf/Rs = 1
 
 ## Results
 
-All figures below are schematic simulations (no layout exists yet), from
-`signoff run signoff/gerlna.toml` at commit 5242b84, repeated with the same figures by `.ci/run` on a clean clone
-at commit 747e221, at the four corners of the locked limits: tt (1.2 V, 27 C),
-slow_hot (ss, 1.14 V, 85 C, rppd low), slow_cold (ss, 1.14 V, -20 C, rppd high) and fast_cold (ff, 1.32 V, -20 C,
-rppd high). The code is the production-trim code found at 27 C and 1.2 V unless a row says otherwise. The
-schematics carry the kit's junction-area estimates (the sg13_lv subcircuits compute as, ad, ps and pd from w, ng
-and the contact pitch when none are given) and estimated wire loads on in, Y and out.
+Every figure below is from the extracted layout of the drawn core: `signoff run signoff/gerlna.toml` at commit
+0d9fb61, where each row simulates the Magic extraction of `gerlna_core` (every finger a device, with its wiring
+capacitance) at the four corners of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.14 V, 85 C, rppd low),
+slow_cold (ss, 1.14 V, -20 C, rppd high) and fast_cold (ff, 1.32 V, -20 C, rppd high). The code is the one that
+the trim procedure finds at 27 C and 1.2 V, held at the corner, unless a row says otherwise. The searches of the
+gain, noise, large-signal and rejection rows read each code from an AC analysis at 30 MHz; the function rows run
+the procedure on transient captures with its real waits.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Gain from the EMF, 10 to 100 MHz | at least 14 dB | 15.17 dB | slow_hot | 15.17 to 18.70 dB |
-| Noise figure, 10 to 100 MHz, by .noise | at most 3.0 dB | 2.71 dB | slow_hot | 1.53 to 2.71 dB |
-| Input reflection against 400 ohm | at most -8 dB | -12.06 dB | slow_hot | -19.14 to -12.06 dB |
+| Gain from the EMF, 10 to 100 MHz | at least 14 dB | 14.81 dB | slow_hot | 14.81 to 18.41 dB |
+| Noise figure, 10 to 100 MHz, by .noise | at most 3.0 dB | 2.22 dB | slow_hot | 1.10 to 2.22 dB |
+| Noise figure over 20 mismatch samples at slow_hot, each trimmed and held | at most 3.0 dB | 2.29 dB | sample 1 | 2.19 to 2.29 dB |
+| Input reflection against 400 ohm | at most -8 dB | -9.45 dB | slow_cold | -25.64 to -9.45 dB |
 | Supply current, 1.2 V, 27 C, typical | at most 7.5 mA | 4.66 mA | tt | |
-| Rejection of the injected current at 30 MHz, 20 mismatch samples a corner | at least 20 dB | 24.0 dB | tt sample 18 | 24.0 to 33.5 dB |
-| Gain change for a 20 mV peak EMF, by transient | at most 1 dB | 0.31 dB | fast_cold | 0.14 to 0.31 dB |
-| Whole macro powered up, trimmed and amplifying, by transient (tt) | at least 14 dB | 18.38 dB | tt | |
-| The same at every corner | at least 14 dB | 16.05 dB | slow_hot | 16.05 to 19.61 dB |
-| Matching-loop phase margin, input open | at least 45 deg | 89.5 deg | slow_hot | 89.5 to 99.0 deg |
-| Servo phase margin | at least 60 deg | 74.2 deg | fast_cold | 74.2 to 85.6 deg |
-| Start-up to 1% on every bias node | at most 20 us | 17.2 us | slow_cold | 12.3 to 17.2 us |
+| Rejection of the injected current at 30 MHz, 20 mismatch samples a corner | at least 20 dB | 29.5 dB | slow_cold sample 2 | 29.5 to 38.0 dB |
+| Gain change for a 20 mV peak EMF, by transient | at most 1 dB | 0.25 dB | fast_cold | 0.12 to 0.25 dB |
+| Whole macro powered up, trimmed and amplifying, by transient (tt) | at least 14 dB | 18.19 dB | tt | |
+| The same at every corner | at least 14 dB | 15.91 dB | slow_hot | 15.91 to 19.44 dB |
+| Matching-loop phase margin, input open | at least 45 deg | 75.9 deg | slow_cold | 75.9 to 81.1 deg |
+| Servo phase margin | at least 60 deg | 71.0 deg | fast_cold | 71.0 to 83.4 deg |
+| Start-up to 1% on every bias node | at most 20 us | 17.4 us | slow_cold | 12.8 to 17.4 us |
+| Sigma over mean of gm2/gm3, 20 mismatch samples at tt, mid-code | at most 3.5% | 2.58% | tt | |
+| DAC headroom at code 15 | at least 0 mV | 33.2 mV | slow_hot | 33.2 to 107.3 mV |
 | Model noise figure against transistors | at most 0.3 dB | not measured | | the model is not built yet |
-| Noise figure at 1 MHz (stretch) | at most 4.0 dB | 13.2 dB | slow_hot | 8.8 to 13.2 dB, missed |
-| Noise figure at mid-code, untrimmed (stretch) | at most 3.0 dB | 2.70 dB | slow_hot | 1.53 to 2.70 dB |
+| Noise figure at 1 MHz (stretch) | at most 4.0 dB | 11.3 dB | slow_hot | 7.1 to 11.3 dB, missed |
+| Noise figure at mid-code, untrimmed (stretch) | at most 3.0 dB | 2.22 dB | slow_hot | 1.09 to 2.22 dB |
 
-The whole run took 8 min 46 s on 8 cores (58 min of CPU). `doc/runtime.rst` has the times of one trim search.
+The run ends SIGNOFF OPEN, with the model row open. It took 8 min 18 s on 8 cores and 50 min of CPU, with the
+crossing runs sharing the machine. `doc/runtime.rst` has the CI times and those of single benches.
+
+The core is 300.9 um by 488.6 um. `signoff/gerlna_core.toml` and `signoff/gerlna_top.toml` judge the drawn
+core, with its probe pin pairs apart, and the top `gerlna`, whose straps join them. Both pass DRC with zero
+errors and match LVS, and each holds one row on its own extraction.
+
+![Drawn core](doc/gerlna_core.png)
 
 ## Ports
 
@@ -72,21 +82,26 @@ Two commands set up a fresh machine and run the work:
     make run     # production trim at typical, then the code, gain, noise figure and S11
     make test    # the Python tests
 
-`make sim BENCH=lna CORNER=slow_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make sim BENCH=lna CORNER=slow_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off
+of the models configuration. `make gds` draws the core and the top from the kit's PCells into `build/gds/`,
+which the sign-off reads, and `make picture` renders `doc/gerlna_core.png` from it. `make crossings` runs the
+shortest benches at the crossings outside the locked corners (`doc/crossings.rst`).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and its shared
-library, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means
-that the design is signed off. While parts of the specification are still open, the run ends `SIGNOFF OPEN` or
-`SIGNOFF FAIL`, and `signoff/pending` lists every open item with its reason. scikit-rf is used for S11 and is
-installed from PyPI with numpy and scipy.
+library (`NGSPICE_LIBRARY` names it, `/usr/local/lib/libngspice.so` by default), Magic, Netgen, KLayout with
+its Python module (`PYTHON_EXE`, `/opt/eda/bin/python3` by default), and the IHP SG13G2 kit under `$PDK_ROOT`.
+Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is signed off. While parts of the
+specification are still open, the run ends `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `signoff/pending` lists every
+open item with its reason. scikit-rf is used for S11 and is installed from PyPI with numpy and scipy.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit a block, and the top level `gerlna` |
+| `netlist/` | one hand-written SPICE subcircuit a block, the core `gerlna_core` that wires them, and the top `gerlna` |
+| `layout/` | the klayout.db script that draws `gerlna_core` and `gerlna`, and the script of the layout picture |
 | `benches/` | ngspice decks and the Python benches that run the trim procedure |
 | `gerlna/` | measurement functions, the trim procedure and the ngspice session driver |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| `doc/` | the design review table, design notes and run times |
+| `signoff/` | the locked limits, the project's configurations and the pending list |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, design notes, crossing runs, run times and the layout picture |
