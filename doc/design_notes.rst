@@ -291,3 +291,13 @@ one code, each time in a near-tie of the last step: at slow_cold nominal (27.7 d
 against 29.0 dB by AC), on tt sample 10 (30.17 against 29.97 dB) and on slow_hot samples 1 and 15 of the
 production trim (noise figures within 0.008 dB). At slow_cold, codes 12 and 13, the 10 uA test tone makes a
 capture read about 1.2% of the code span lower than AC, while a tone of a fifth of that agrees within 0.07%.
+
+Unit drains unnamed on the extraction
+-------------------------------------
+
+The ``dachead`` bench probed the DAC unit drains by their schematic names and voided its run on the first
+full sign-off on the extraction (commit e4067fc). The units of one trim bit are interchangeable to LVS, so
+the extraction kept only unit26's name and called the others by generated names. The layout script now puts
+a text label on each unit drain, the extraction names them ``xbias_unit0`` to ``xbias_unit26``, and the bench
+probes those names. LVS still matches, and the headroom reads 33.2 mV at slow_hot and 107.3 mV at slow_cold
+on the extraction (``signoff sim signoff/gerlna.toml dachead``, commit f6dc8dc), as on the schematic.

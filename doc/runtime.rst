@@ -1,8 +1,9 @@
 Run times
 =========
 
-Measured on this project's 8-core machine with one ngspice thread a run. Figures are wall-clock
-times unless they say CPU.
+Measured on this project's 8-core machine with one ngspice thread a run. Every row of the models
+configuration simulates the extraction of the drawn core, which holds 402 transistors (one a finger), 29
+passives and 778 wiring capacitors, against 116 device lines in the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -10,18 +11,33 @@ times unless they say CPU.
    * - Run
      - Time
      - How it was taken
-   * - One trim search, operating-point mode (six captures of 0.8 us, each from its own operating point)
-     - 22 s at tt, 23 s at slow_cold, almost all of it ngspice CPU
-     - ``Amplifier`` and ``trim.trim`` from ``gerlna/bench.py``, commit 5242b84, schematic
-   * - Function bench at one corner: the operating-point search, then 200 us of transient with the supply ramp, the search with 20 us waits and the tone
-     - 2 min 44 s at slow_hot
-     - ``benches/job.py`` by hand, same commit, schematic
+   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
+       configurations with their faults, pending list
+     - 491 s wall, 51 min of CPU (3029 s user, 54 s system)
+     - ``/usr/bin/time bash .ci/run`` at commit 07d6b40, with a copy of the shared folder beside the clone
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
-     - 8 min 46 s, 58 min of CPU
-     - same commit, schematic
-   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: install check, tests, sign-off with the fault, pending list
-     - 548 s at commit 77a05a9, 514 s at commit 747e221
-     - the time that ``.ci/run`` prints at its end
+     - 8 min 18 s wall, 50 min of CPU
+     - commit 0d9fb61, with ``make crossings`` sharing the machine
+   * - ``signoff run`` of ``gerlna_core`` (DRC, LVS, extraction, one row, the layout fault) and of ``gerlna``
+     - 18 s and 11 s wall
+     - commit 9bcea93
+   * - One trim search by AC at 30 MHz, with the rejection that follows (``cancel`` bench, nominal)
+     - 8 s of CPU at tt
+     - ``signoff sim signoff/gerlna.toml cancel --corner tt --samples 0``, commit 9133363, extracted
+   * - ``lna`` bench at slow_hot with its 20 ``nf_mismatch`` samples (21 runs)
+     - 174 s of CPU, 36 s wall
+     - ``signoff sim signoff/gerlna.toml lna --corner slow_hot``, commit 9133363, extracted
+   * - One trim search by transient captures (six captures of 0.8 us from the operating point)
+     - about 140 s of CPU at tt, with other runs loading the machine
+     - ``cancel`` bench with captures over 20 samples, 2968 s of CPU in all, commit 7bcc67f, extracted
+   * - Function bench at one corner (operating-point search, then power-up, search with 20 us waits and the
+       tone in one transient)
+     - 932 s of CPU at tt with a 1 ns longest step (commit 7bcc67f); 299 s at slow_cold with 5 ns (commit
+       9133363)
+     - ``signoff sim signoff/gerlna.toml job``, extracted
+   * - The same on the schematic, tt
+     - 172 s with a 1 ns longest step, 55 s with 5 ns
+     - ``benches/job.py`` by hand, commit 3ea58fd merged with main
 
-The cancellation row is the largest part: 80 searches of about 22 s each. Twenty samples a corner spread well
-over the eight cores.
+The function rows are now the largest part of CI, four benches of about 5 CPU-minutes. On a 2-core machine
+the whole CI run would take about 26 minutes, inside CI's 120-minute limit.
