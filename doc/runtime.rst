@@ -37,7 +37,7 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - ``signoff sim signoff/gerlna.toml job``, extracted
    * - The same on the schematic, tt
      - 172 s with a 1 ns longest step, 55 s with 5 ns
-     - ``benches/job.py`` by hand, commit 3ea58fd merged with main
+     - ``benches/job.py`` by hand, commit e907de0
 
 The function rows are now the largest part of CI, four benches of about 5 CPU-minutes. On a 2-core machine
 the whole CI run would take about 26 minutes, inside CI's 120-minute limit.
