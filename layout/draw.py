@@ -77,9 +77,7 @@ class Canvas:
         number = LAYERS[metal][0]
         cell.shapes(self.layout.layer(number, 0)).insert(db.Box(x0, y0, x1, y1))
         cell.shapes(self.layout.layer(number, 2)).insert(db.Box(x0, y0, x1, y1))
-        text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
-        cell.shapes(self.layout.layer(number, 25)).insert(text)
-
+        self.name(cell, metal, net, x0, y0, x1, y1)
 
     def name(self, cell, metal, net, x0, y0, x1, y1):
         """Text alone on an inner net, so the extraction keeps its schematic name for probes."""
