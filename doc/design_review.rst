@@ -156,15 +156,16 @@ limit was eased.
      - Fix
      - Covered by
    * - 10
-     - NF of 2.71 dB at slow_hot left 0.29 dB for extraction and mismatch, and about half of the added noise
-       came from the bias network (Mb2, the servo share's gate resistor, Rb2 through Cc2, Mb2's gate filter).
+     - NF of 2.71 dB at slow_hot (schematic, commit d8e9710) left 0.29 dB for extraction and mismatch, and
+       about half of the added noise came from the bias network (Mb2, the servo share's gate resistor, Rb2 through Cc2, Mb2's gate filter).
      - high
      - Noise repairs on the schematic before drawing, aiming at 2.3 dB worst.
      - ``nf`` row on the extracted core; ``nf_mismatch`` row (20 samples at slow_hot); the contribution
        tables in the design notes, before and after.
    * - 11
      - A lower gm/Id in Mb2 lowers vbp2, where the DAC units and their switches hang. At code 15 the unit
-       drains were already within 10 mV of vbp2 at 0.21 to 0.24 V at the slow corners.
+       drains were already within 10 mV of vbp2 at 0.21 to 0.24 V at the slow corners (operating points,
+       schematic, commit d8e9710).
      - high
      - See the design notes on Mb2's source degeneration.
      - ``dac_headroom`` row at slow_hot and slow_cold; ``cancellation`` row at slow_cold.
@@ -203,7 +204,8 @@ limit was eased.
      - ``bias_match`` row.
    * - 17
      - The search kept the largest code whose in-phase response was positive, the code below the null, so
-       the residual reached a whole step (tt sample 18 at code 7, 23.8 dB, where code 8 gives 32.8 dB).
+       the residual reached a whole step (tt sample 18 at code 7, 23.8 dB, where code 8 gives 32.8 dB, by AC
+       on the schematic at commit d8e9710).
      - high
      - After the four signs, the code found and the next one up are compared by the size of their in-phase
        responses and the smaller is kept. Both codes are always among the search's own captures (the code

@@ -102,6 +102,6 @@ open item with its reason. scikit-rf is used for S11 and is installed from PyPI 
 | `layout/` | the klayout.db script that draws `gerlna_core` and `gerlna`, and the script of the layout picture |
 | `benches/` | ngspice decks and the Python benches that run the trim procedure |
 | `gerlna/` | measurement functions, the trim procedure and the ngspice session driver |
-| `signoff/` | the locked limits, the project's configurations and the pending list |
+| `signoff/` | the locked limits, the project's configurations (with the parts they share in `signoff/parts/`) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, design notes, crossing runs, run times and the layout picture |
