@@ -13,8 +13,8 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
        configurations with their faults, pending list
-     - 491 s wall, 51 min of CPU (3029 s user, 54 s system)
-     - ``/usr/bin/time bash .ci/run`` at commit 07d6b40, with a copy of the shared folder beside the clone
+     - 535 s wall, 57 min of CPU (3366 s user, 61 s system); 491 s and 51 min at commit 07d6b40
+     - ``/usr/bin/time bash .ci/run`` at commit 74e65f6, with a copy of the shared folder beside the clone
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
      - 8 min 18 s wall, 50 min of CPU
      - commit 0d9fb61, with ``make crossings`` sharing the machine
