@@ -116,8 +116,8 @@ class _SessionBench:
 class Amplifier(_SessionBench):
     """One mismatch sample of the macro in one ngspice session, with its bench around it."""
 
-    def __init__(self, title, corner, folder=None):
-        self.session = Session(deck(title, corner, MACRO + ELECTRODE), folder=folder, name="amplifier")
+    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier"):
+        self.session = Session(deck(title, corner, body + ELECTRODE), folder=folder, name=name)
         self.vdd = corner["vdd"]
         self.temp = corner["temp"]
         self.code = 8
@@ -170,8 +170,8 @@ class Amplifier(_SessionBench):
 
     # SMALL-SIGNAL FIGURES
 
-    def small_signal(self, points=20):
-        self.session.ac(BAND[0], BAND[1], points)
+    def small_signal(self, points=20, start=BAND[0], stop=BAND[1], variation="dec"):
+        self.session.ac(start, stop, points, variation)
         frequency = np.real(self.session.vector("frequency"))
         gain = measure.gain_db(self.session.vector("v(out)"), self.session.vector("v(src)"))
         current = (self.session.vector("v(src)") - self.session.vector("v(inx)")) / SOURCE_RESISTANCE
