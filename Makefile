@@ -4,7 +4,7 @@ CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
 
-.PHONY: deps run test sim signoff lock clean crossings gds picture
+.PHONY: deps run test sim signoff lock clean crossings gds picture yield
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,3 +40,19 @@ crossings: gds
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner; \
 	done; done
+
+# TRIM YIELD
+# The model's parameters at each corner, the null's spread from the cancel bench's samples and the spread of
+# gm2/gm3 from the biasmatch samples, all on the extraction, then the procedure on the model instances.
+CORNERS := tt slow_hot slow_cold fast_cold
+YIELD_RUNS := build/yield
+
+yield: deps gds
+	rm -rf $(YIELD_RUNS)
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out $(YIELD_RUNS)/model-$$corner || exit 1; \
+		signoff sim $(CONFIG) cancel --corner $$corner --out $(YIELD_RUNS)/cancel-$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) model --corner tt --samples 3 --out $(YIELD_RUNS)/model-samples-tt
+	signoff sim $(CONFIG) biasmatch --corner tt --out $(YIELD_RUNS)/biasmatch
+	$(PYTHON) -m gerlna.trim_yield --runs $(YIELD_RUNS) --out doc/yield.rst

@@ -1,9 +1,12 @@
+import json
 import math
 import os
 import sys
+from pathlib import Path
 
 from gerlna.bench import Amplifier, corner_from_environment, print_figures, search_reading
 from gerlna.measure import in_phase
+from gerlna.trim import null_code
 
 reading = search_reading()
 
@@ -22,4 +25,8 @@ with Amplifier("gerlna trim at the corner, then the injected-current response ag
     amplifier.cancel_input(grounded=True)
     reference = amplifier.injected_response()
 
-print_figures({"rejection_db": 20 * math.log10(abs(reference) / abs(trimmed))})
+figures = {"null_code": null_code(result), "rejection_db": 20 * math.log10(abs(reference) / abs(trimmed))}
+if os.environ.get("SIGNOFF_DIR"):
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", "tt"), "seed": corner["seed"], "code": result.code, **figures}
+    Path(os.environ["SIGNOFF_DIR"], "cancel.json").write_text(json.dumps(record, indent=1) + "\n")
+print_figures(figures)

@@ -35,7 +35,7 @@ with Blocks("gerlna model block figures, the procedure on transistors and on the
 
     # CODE HELD AT THE CORNER
     blocks.conditions(corner["vdd"], corner["temp"])
-    parameters, figures = blocks.parameters()
+    parameters, block_figures = blocks.parameters()
     law = blocks.code_law()
     transistor_nf = {frequency: float(blocks.noise_figure(frequency, frequency, 1, "lin")[1][0])
                      for frequency in model.NOISE_FREQUENCIES}
@@ -50,21 +50,7 @@ modelled_corner = model.trim_instance(parameters, law)
 model_nf = {frequency: model.noise_figure_db(parameters, frequency) for frequency in model.NOISE_FREQUENCIES}
 terms = model.noise_factor_terms(parameters)
 
-# RECORD FOR THE YIELD ESTIMATE
-if folder:
-    record = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt"), "seed": corner["seed"],
-        "conditions": {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"]},
-        "production": {"conditions": PRODUCTION, "code": production.code,
-                       "parameters": parameters_production.as_mapping(), "law": law_record(law_production)},
-        "held": {"parameters": parameters.as_mapping(), "law": law_record(law),
-                 "block_figures": {name: (value if isinstance(value, list) else [value.real, value.imag]
-                                          if isinstance(value, complex) else value)
-                                   for name, value in figures.items()}},
-    }
-    Path(folder, "model.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
-
-print_figures({
+results = {
     "nf_error_db": abs(model_nf[model.REFERENCE] - transistor_nf[model.REFERENCE]),
     "nf_model_db": model_nf[model.REFERENCE],
     "nf_transistor_db": transistor_nf[model.REFERENCE],
@@ -92,4 +78,20 @@ print_figures({
     "cc2_pf": 1e12 * parameters.cc2,
     "enf1": parameters.enf1,
     **{f"term_{name}": value for name, value in terms.items()},
-})
+}
+
+# RECORD FOR THE YIELD ESTIMATE
+if folder:
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"), "seed": corner["seed"],
+        "conditions": {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"]},
+        "production": {"conditions": PRODUCTION, "code": production.code,
+                       "parameters": parameters_production.as_mapping(), "law": law_record(law_production)},
+        "held": {"parameters": parameters.as_mapping(), "law": law_record(law),
+                 "block_figures": {name: (value if isinstance(value, list) else [value.real, value.imag]
+                                          if isinstance(value, complex) else value)
+                                   for name, value in block_figures.items()}},
+        "figures": results,
+    }
+    Path(folder, "model.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+print_figures(results)

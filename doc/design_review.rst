@@ -69,8 +69,10 @@ First review
      - The noise model left out Mb2, its filter, Rb2 and the output
        conductance, which is worth 0.2 to 0.4 dB.
      - high
-     - The model carries each term, with coefficients from block simulations.
-     - ``model_agreement`` row (pending: the model is not built yet).
+     - The model carries each term, with coefficients from block simulations of the extracted core at the
+       same corner and code (``gerlna/model.py``, ``model`` bench).
+     - ``model_agreement`` row at every corner on the extraction; ``tests/test_model.py`` (equation (9) by
+       hand, the residual in both signs, refused parameters).
    * - 8
      - No bench checked the code found in a transient, and a search that
        waited too little after a code change was never exercised.
@@ -185,9 +187,10 @@ limit was eased.
      - The extraction is flat and renumbered, so device probes in the ``outg`` and ``biasmatch`` benches
        void their runs.
      - high
-     - Both benches measure through the core's pins: gm2 from cin to out and gm3 from ain to out, with out
-       held.
-     - ``output_conductance`` and ``bias_match`` rows on the extraction.
+     - Both benches, and the model's block simulations, measure through the core's pins: gm2 from cin to out
+       and gm3 from ain to out with out held, gm1 and Rf from the admittances at in and y, Cc2 and Rb2 from
+       the admittance at cin.
+     - ``output_conductance``, ``bias_match`` and ``model_agreement`` rows on the extraction.
    * - 15
      - Magic writes one device a finger, so a CI run on the extraction was estimated at 180 CPU-minutes,
        past the 120-minute limit on a two-core machine.

@@ -329,8 +329,9 @@ def parameters_from_blocks(figures):
 
     # NOISE
     # S_y = 4kT/Rf + 4kT gm1 (enf1 + flicker1 f0/f); s_cin = kappa^2 S_g2
-    white1, flicker1 = power_law(NOISE_FREQUENCIES, np.array(s_y) - four_kt / rf, (0, 1)) / (four_kt * gm1)
-    white, flicker, gate = power_law(NOISE_FREQUENCIES, s_out, (0, 1, 2))
+    white1, flicker1 = (float(value) for value in
+                        power_law(NOISE_FREQUENCIES, np.array(s_y) - four_kt / rf, (0, 1)) / (four_kt * gm1))
+    white, flicker, gate = (float(value) for value in power_law(NOISE_FREQUENCIES, s_out, (0, 1, 2)))
 
     return Parameters(
         gm1=gm1, rf=rf, cf=y_f.imag / w, g_x=y_x.real, c_x=y_x.imag / w, g_y=y_y.real, c_y=y_y.imag / w,

@@ -108,6 +108,22 @@ def search(read: Callable[[int], complex]) -> TrimResult:
     return TrimResult(code, False, tuple(signs), tuple(responses))
 
 
+def null_code(result: TrimResult) -> float:
+    """Fractional code of the null, interpolated on the in-phase responses of the two read codes beside it."""
+    if result.out_of_range:
+        raise TrimError(f"the search found no null in range and stopped at code {result.code}")
+    responses = dict(result.responses)
+    if 0 not in responses or LAST_CODE not in responses:
+        raise TrimError("the search result holds no responses at codes 0 and 15")
+    direction = responses[0] - responses[LAST_CODE]
+    side = {code: in_phase(value, direction) for code, value in responses.items()}
+    for below in (result.code - 1, result.code):
+        above = below + 1
+        if below in side and above in side and side[below] > 0 >= side[above]:
+            return below + side[below] / (side[below] - side[above])
+    raise TrimError(f"the codes read do not bracket the null beside code {result.code}")
+
+
 # The default wait is 20 us because 10 us left the servo short of settled after the step from code 0
 # to code 15 at slow_hot and slow_cold, and the sign at code 15 came out wrong.
 def trim(tester: Tester, frequency=30e6, settle=20e-6) -> TrimResult:

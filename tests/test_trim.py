@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from gerlna.trim import TrimError, TrimResult, response, search, trim
+from gerlna.trim import TrimError, TrimResult, null_code, response, search, trim
 
 FREQUENCY = 30e6
 DELAYS = [0.0, 5e-9, 10e-9, 20e-9, 33.3e-9]
@@ -252,3 +252,34 @@ def test_garbled_capture_raises_and_yields_no_code(garble, capture):
         trim(tester, FREQUENCY)
     assert tester.events[-1] == ("test", False)
     assert tester.captures == capture
+
+
+# FRACTIONAL NULL
+
+def linear_read(null, turn=0.9 - 0.4j):
+    """A response linear in code, zero at a fractional null."""
+    return lambda code: turn * (null - code)
+
+
+@pytest.mark.parametrize("null", [0.3, 6.3, 6.7, 7.5, 14.2])
+def test_null_code_interpolates_a_linear_law_exactly(null):
+    assert null_code(search(linear_read(null))) == pytest.approx(null, abs=1e-9)
+
+
+def test_null_code_of_the_geometric_law_lies_within_its_bracket():
+    result = search(lambda code: null_at(7.7) - gain(code))
+    assert 7 < null_code(result) < 8
+    assert null_code(result) == pytest.approx(7.7, abs=0.02)
+
+
+def test_null_code_refuses_a_null_out_of_range():
+    with pytest.raises(TrimError, match="no null"):
+        null_code(search(linear_read(-2.0)))
+
+
+def test_null_code_refuses_reads_that_do_not_bracket_the_null():
+    result = search(linear_read(6.3))
+    unbracketed = TrimResult(result.code, False, result.signs,
+                             tuple((code, value) for code, value in result.responses if code != 7))
+    with pytest.raises(TrimError, match="bracket"):
+        null_code(unbracketed)
