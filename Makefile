@@ -4,7 +4,7 @@ CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
 
-.PHONY: deps run test sim signoff lock clean crossings gds picture
+.PHONY: deps run test sim signoff lock clean crossings gds picture plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,9 @@ gds:
 
 picture: gds
 	$(PYTHON_EXE) layout/picture.py
+
+plots: gds
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -85,7 +85,10 @@ Two commands set up a fresh machine and run the work:
 `make sim BENCH=lna CORNER=slow_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off
 of the models configuration. `make gds` draws the core and the top from the kit's PCells into `build/gds/`,
 which the sign-off reads, and `make picture` renders `doc/gerlna_core.png` from it. `make crossings` runs the
-shortest benches at the crossings outside the locked corners (`doc/crossings.rst`).
+shortest benches at the crossings outside the locked corners (`doc/crossings.rst`). `make plots` simulates the
+extracted core at the four locked corners through `signoff/datasheet/datasheet.toml` and the cancel bench, and
+redraws the datasheet plots in `doc/` (gain and noise figure, S11, the trim response against code, the rejection
+over mismatch samples and the power-up), with their runs listed in `doc/plots.txt`.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and its shared
 library (`NGSPICE_LIBRARY` names it, `/usr/local/lib/libngspice.so` by default), Magic, Netgen, KLayout with
@@ -104,4 +107,4 @@ open item with its reason. scikit-rf is used for S11 and is installed from PyPI 
 | `gerlna/` | measurement functions, the trim procedure and the ngspice session driver |
 | `signoff/` | the locked limits, the project's configurations (with the parts they share in `signoff/parts/`) and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, design notes, crossing runs, run times and the layout picture |
+| `doc/` | the design review table, design notes, crossing runs, run times, the layout picture, and the datasheet plots with their script |
