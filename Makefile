@@ -3,8 +3,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
+RUN ?= build/signoff/gerlna
 
-.PHONY: deps run test sim signoff lock clean crossings gds picture
+.PHONY: deps run test sim signoff tables lock clean crossings gds picture
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,8 +19,14 @@ test: deps
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The run empties its folder first, so the commit taken at its start is written there once it ends
 signoff:
-	signoff run $(CONFIG)
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty); \
+	signoff run $(CONFIG) --out $(RUN) $(if $(JOBS),-j $(JOBS)); status=$$?; \
+	mkdir -p $(RUN) && echo $$commit > $(RUN)/commit; exit $$status
+
+tables:
+	$(PYTHON) doc/tables.py --run $(RUN) --config $(CONFIG) $(if $(COMMIT),--commit $(COMMIT))
 
 lock:
 	signoff lock

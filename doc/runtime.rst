@@ -18,6 +18,10 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
      - 8 min 18 s wall, 50 min of CPU
      - commit 0d9fb61, with ``make crossings`` sharing the machine
+   * - The same with ``-j 2``
+     - 25 min 31 s wall, 50.5 min of CPU (2974 s user, 56 s system)
+     - ``/usr/bin/time signoff run signoff/gerlna.toml -j 2`` at commit 8a56dcf, with other runs sharing the
+       machine
    * - ``signoff run`` of ``gerlna_core`` (DRC, LVS, extraction, one row, the layout fault) and of ``gerlna``
      - 18 s and 11 s wall
      - commit 9bcea93

@@ -1,0 +1,4 @@
+[library]
+cells = ["gerlna_core"]
+layout = "build/gds/{cell}.gds"
+schematic = "netlist/{cell}.spice"

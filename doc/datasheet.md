@@ -1,0 +1,214 @@
+# gerlna datasheet
+
+gerlna is an inductorless noise-cancelling low-noise amplifier for the receive path of a body-coupled
+communication chip, built on IHP SG13G2 with sg13_lv devices. It matches a 400 ohm electrode with a
+self-biased inverter and feedback resistor Rf, and a cascoded common-source device M2 and a source follower
+M3 add the signal while the inverter's own noise cancels at the output. Cancellation needs gm2/gm3 = 1 + Rf/Rs,
+so a 4-bit current DAC on I(M2) trims the ratio. The tester finds the code once at 27 C and 1.2 V by the
+procedure below, and the code is then held over supply and temperature.
+
+## Block diagram
+
+```
+                 +------------------ fb --[ Rf || Cf ]--------+
+                 |                                            |
+  in (X) --------+---[ lna_match: inverter ]------------------+---- Y
+     |                                                             |
+     +--Cc2--+--[ lna_cancel: M2 + cascode M2b ]--+                +--Cc3--+--[ lna_adder: M3 follower ]--+
+             |                                    |                        |                              |
+            Rb2 <- vbn2     Mb2 (mirror) + Mbs (servo) from vdd ---> out <-------------------------------+
+                                                                    |
+  iref, trim[3:0] --[ lna_bias: DAC on I(M2), mirrors, M3 replica, servo ]--> vbn2, vcas, vbp2, vbs, vg3
+  test_in --[ lna_inject: transmission gate on test_en ]--> Y
+```
+
+A slow servo sets the current of the small PMOS Mbs so that the DC level of out equals the source of an M3
+replica. I(M3) is then fixed by one replica pair, and the DAC acts on I(M2) alone as I0 (3 + code)/11.
+
+## Ports
+
+The macro is delivered as the cell `gerlna`, which contains the drawn core `gerlna_core` with its probe pin
+pairs joined (fb and cin to in, ain to Y, the servo output to its load).
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.14 to 1.32 V | positive supply |
+| vss | supply | 0 V | ground |
+| in | input | analog, DC at the inverter's self-bias point, 0.54 to 0.61 V | electrode input, through the external 1 nF series capacitor |
+| out | output | analog, DC held by the servo, 0.42 to 0.55 V | to the next stage, 2 pF in parallel with 5 kohm to vss |
+| iref | input | 20 uA into the pin, which sits at an NMOS gate-source voltage above vss | reference current of every bias |
+| trim3 to trim0 | input | CMOS, vss or vdd | trim code, trim3 most significant; a larger code raises I(M2) as (3 + code)/11 of its mid-code value |
+| test_en | input | CMOS, vss or vdd | high connects test_in to Y through a transmission gate |
+| test_in | input | analog, 30 MHz tone | test current from the tester, 0.1 V peak behind 10 kohm (about 10 uA peak) |
+
+The DC levels come from `signoff sim signoff/gerlna_core.toml core_op --corner tt,slow_hot,fast_cold` at
+commit 8a56dcf, on the extracted layout at mid-code, with in joined to fb and y as in `gerlna`. That
+configuration has no slow_cold corner, so the ranges cover tt, slow_hot and fast_cold.
+
+## Application circuit
+
+```
+   electrode                                +-------------+
+  EMF   400 ohm        1 nF                 |             |
+  (~)--/\/\/\/--------||------------------- | in      out |-------+--------+----> next stage
+   |                                        |             |       |        |
+  vss                       20 uA --------> | iref        |     2 pF    5 kohm
+                                            |             |       |        |
+   tester 30 MHz tone ---/\/\/\/----------- | test_in     |      vss      vss
+                          10 kohm           |             |
+   tester ------------------------------->  | test_en     |
+   held trim code ----------------------->  | trim3:0     |
+                                            |   gerlna    |
+                                            +-------------+
+                                              vdd    vss
+```
+
+The coupling capacitor is part of the application, because a ground-referenced electrode on in would pull X
+down and turn the matching stage off. Every testbench with a source drives in through 400 ohm and 1 nF, and
+every testbench loads out with 2 pF in parallel with 5 kohm.
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.14 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Reference current into iref | 20 uA |
+| Source | 400 ohm electrode through a 1 nF series capacitor |
+| Load on out | 2 pF in parallel with 5 kohm to vss |
+| Production trim | 27 C and 1.2 V, code then held on trim3 to trim0 |
+
+## Electrical characteristics
+
+Every row holds at the four corners of the specification's limits unless its corners say otherwise: tt
+(1.2 V, 27 C), slow_hot (ss, 1.14 V, 85 C, rppd low), slow_cold (ss, 1.14 V, -20 C, rppd high) and fast_cold
+(ff, 1.32 V, -20 C, rppd high). The code is the one that the trim procedure finds at 27 C and 1.2 V, held at
+the corner, unless the row names another (the rejection row trims at the corner itself).
+The searches of the gain, noise, large-signal and rejection rows read each code from an AC analysis at
+30 MHz (the phasor that the tester's correlation computes), and the function rows run the procedure on
+transient captures with its real waits.
+
+<!-- BEGIN GENERATED electrical -->
+Generated by `make tables` from the spec/table.md and spec/values.csv of `signoff run signoff/gerlna.toml
+--out build/sheet-run` at commit 8a56dcf. Minimum and maximum span every corner and mismatch sample that the
+row runs, and typical is the tt value (the median of the tt samples where the row runs on samples).
+
+| Row | Parameter | Corners | Min | Typ | Max | Unit | Limit | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain | Voltage gain from source EMF, 10 to 100 MHz, production-trim code | tt, slow_hot, slow_cold, fast_cold | 14.81 | 17.04 | 18.41 | dB | at least 14 dB | extracted layout of gerlna_core | met |
+| nf | Noise figure from 400 ohm, 10 to 100 MHz, production-trim code, by .noise | tt, slow_hot, slow_cold, fast_cold | 1.1 | 1.502 | 2.222 | dB | at most 3 dB | extracted layout of gerlna_core | met |
+| s11 | Input reflection against 400 ohm, 10 to 100 MHz | tt, slow_hot, slow_cold, fast_cold | -25.64 | -14.63 | -9.45 | dB | at most -8 dB | extracted layout of gerlna_core | met |
+| supply_current | Supply current at 1.2 V, 27 C, typical | tt | 4.662 | 4.662 | 4.662 | mA | at most 7.5 mA | extracted layout of gerlna_core | met |
+| cancellation | Injected-current response at 30 MHz at the code found at that corner, below the response with the canceling gate AC-grounded | tt, slow_hot, slow_cold, fast_cold, 20 samples each | 29.48 | 32.94 | 37.95 | dB | at least 20 dB | extracted layout of gerlna_core | met |
+| large_signal | Gain for a 20 mV peak 30 MHz EMF against small-signal gain, by transient | tt, slow_hot, slow_cold, fast_cold | 0.1153 | 0.1893 | 0.249 | dB | at most 1 dB | extracted layout of gerlna_core | met |
+| model_agreement | Model noise figure against transistors at 30 MHz | tt, slow_hot, slow_cold, fast_cold | 0.004206 | 0.005859 | 0.008352 | dB | at most 0.3 dB | extracted layout of gerlna_core | met |
+| function_typical | Whole macro powered up, trimmed by the procedure and amplifying a 30 MHz EMF, by transient | tt | 18.19 | 18.19 | 18.19 | dB | at least 14 dB | extracted layout of gerlna_core | met |
+| function | Whole macro powered up, trimmed by the procedure and amplifying a 30 MHz EMF, by transient | tt, slow_hot, slow_cold, fast_cold | 15.91 | 18.19 | 19.44 | dB | at least 14 dB | extracted layout of gerlna_core | met |
+| stability | Phase margin of the matching-stage feedback loop with the input open, where its loop gain is highest | tt, slow_hot, slow_cold, fast_cold | 75.87 | 77.02 | 81.1 | deg | at least 45 deg | extracted layout of gerlna_core | met |
+| servo_stability | Phase margin of the output-DC servo loop that sets the follower current | tt, slow_hot, slow_cold, fast_cold | 70.97 | 77.54 | 83.36 | deg | at least 60 deg | extracted layout of gerlna_core | met |
+| startup | Power-up to every bias node within 1% of its final value | tt, slow_hot, slow_cold, fast_cold | 12.76 | 12.76 | 17.38 | us | at most 20 us | extracted layout of gerlna_core | met |
+| nf_1mhz | Noise figure at 1 MHz, production-trim code (stretch) | tt, slow_hot, slow_cold, fast_cold | 7.069 | 9.303 | 11.33 | dB | at most 4 dB | extracted layout of gerlna_core | missed |
+| nf_untrimmed | Noise figure 10 to 100 MHz at mid-code, untrimmed (stretch) | tt, slow_hot, slow_cold, fast_cold | 1.092 | 1.502 | 2.222 | dB | at most 3 dB | extracted layout of gerlna_core | met |
+| bias_match | Sigma over mean of gm2/gm3 through the pins over mismatch samples at mid-code, before trim | tt, sigma/mean of 20 samples | 0.02576 | 0.02576 | 0.02576 |  | at most 0.035 | extracted layout of gerlna_core | met |
+| nf_mismatch | Noise figure from 400 ohm, 10 to 100 MHz, on mismatch samples, each trimmed at 27 C and 1.2 V and held | slow_hot, 20 samples | 2.191 |  | 2.292 | dB | at most 3 dB | extracted layout of gerlna_core | met |
+| cancel_test | Noise figure with the adder's gate opened from Y, less that with it connected, least over 10 to 100 MHz at mid-code (stretch) | tt, slow_hot, slow_cold, fast_cold | 1.65 | 2.322 | 2.322 | dB | at least 1 dB | extracted layout of gerlna_core | met |
+| output_conductance | Conductance at out at 30 MHz with the output stage's inputs AC-grounded, mid-code, gm3 and the load included (stretch) | tt, slow_hot, slow_cold, fast_cold | 3.386 | 3.443 | 3.652 | mS | at most 4.5 mS | extracted layout of gerlna_core | met |
+| match_headroom | Supply left for a stacked current source under the inverter at its typical current (stretch) | tt, slow_hot, slow_cold, fast_cold | -373 | -196.1 | 11.1 | mV | at least 0 mV | schematic | missed on the schematic |
+| dac_headroom | Lowest DAC unit drain at code 15, above the drain voltage where a unit loses 2% of its current | slow_hot, slow_cold | 33.16 |  | 107.3 | mV | at least 0 mV | extracted layout of gerlna_core | met |
+<!-- END GENERATED electrical -->
+
+<!-- PLOT gain_nf: the caption names its run (command, corner, commit) and its netlist -->
+![Gain from the EMF and noise figure, 10 to 100 MHz](gain_nf.png)
+
+<!-- PLOT s11: the caption names its run (command, corner, commit) and its netlist -->
+![Input reflection against 400 ohm](s11.png)
+
+<!-- PLOT rejection: the caption names its run (command, corner, commit) and its netlist -->
+![Rejection of the injected current at 30 MHz](rejection.png)
+
+<!-- PLOT startup: the caption names its run (command, corner, commit) and its netlist -->
+![Bias nodes at power-up](startup.png)
+
+## Trim procedure
+
+The tester trims every part once, at 27 C and 1.2 V, in the application circuit above. It injects a current
+into Y through test_in and reads the part of the out response that is in phase with it. That part changes
+sign at the code where gm2/gm3 cancels the inverter's noise, so a binary search on its sign finds the null.
+The bias nodes must have settled first, so the procedure starts no sooner than 20 us after vdd and iref are
+up.
+
+The test tone is a 30 MHz sine of 0.1 V peak from the tester behind 10 kohm, about 10 uA peak into Y.
+Each capture records the tester's generator (the injected channel) and out over whole periods of the tone.
+The testbenches take 20 periods after the tone has run for 4. The response at a code is the phasor of out
+over the phasor of the generator at 30 MHz.
+
+1. Assert test_en and wait 20 us.
+2. Set code 0, wait 20 us and capture. Set code 15, wait 20 us and capture.
+3. Take the difference of the two responses, response(0) less response(15), as the in-phase direction. It
+   includes the phase of the tester's cable, so a cable delay does no harm (the project's tests run the search
+   with delays from zero to one period).
+4. If codes 0 and 15 give the same sign along that direction, set the out-of-range flag and stop (see below).
+5. For each bit from trim3 down to trim0, set the code found so far with that bit added, wait 20 us and
+   capture. Keep the bit if the in-phase response is positive, since the null then lies above the trial code.
+6. Compare the code found with the next code up by the size of their in-phase responses, and keep the
+   smaller. Both were already captured in the search, so this step takes no capture.
+7. Set the code found, release test_en, and hold the code on trim3 to trim0 from then on.
+
+A search takes six captures and seven waits of 20 us, about 145 us with captures of 24 periods. The function
+testbench of the run of the table above ramps vdd in 1 us, waits 20 us, trims, waits 20 us and plays 40
+periods of the EMF tone in one transient, and it ends at 187.1 us at every corner (extracted layout).
+
+The procedure refuses waits under 10 us. With 10 us, the servo was still moving after the step from code 0 to
+code 15 at slow_hot and slow_cold and the sign at code 15 came out wrong (design notes, Trim waits), so 20 us
+is the default. A missing or garbled
+capture, an injected channel that carries no 30 MHz tone, or equal responses at codes 0 and 15 stop the
+procedure with an error, and never give a code.
+
+The out-of-range flag means that codes 0 and 15 leave the response on the same side of the null, so the null
+lies outside the DAC's range and the trimmed noise figure is not assured. The procedure then leaves code 15
+set if the in-phase response is positive at both ends, and code 0 otherwise. The tester must reject a
+flagged part. The sign-off fails any mismatch instance whose null lies outside the range, and none of the 80
+instances of the cancellation row in the run of the table above was flagged.
+
+<!-- PLOT code_response: the caption names its run (command, corner, commit) and its netlist -->
+![In-phase response at each code](code_response.png)
+
+## Model
+
+A Python model of errors and noise carries equation (9) of Design of a Wideband LNA for Human Body
+Communication (section III), F = 1 + Rs/Rf + (1/Rs + 3/Rf + 2Rs/Rf^2) ENF/gm2, on the complex node equations
+of X and Y, so that Cf, the input capacitance and the coupling capacitors enter with their phase. To it we
+add the residual of a ratio error after trim, the flicker noise of the matching stage and of the output
+stage, the white noise of Mb2 and Mbs under out, the noise of Rb2 through Cc2, the bias gate filters, the
+output conductance and the next stage's load. Its parameters come from block simulations of the extracted
+core through its pins at the same corner and code, made by the model's own testbench, and the same trim
+procedure runs on model instances. Its agreement with the extracted transistors is the model_agreement row
+of the table above (noise figure at 30 MHz, at most 0.3 dB apart).
+
+<!-- MODEL FIGURES: model against transistors per corner, with their run -->
+
+<!-- YIELD: the trim yield over model instances, from doc/yield.rst, with its run -->
+
+## Layout
+
+The drawn core `gerlna_core` is 300.9 um by 488.6 um, as the layout script prints it (`make gds` at commit
+8a56dcf). The top `gerlna` adds the straps that join its probe pin pairs. At that commit
+`signoff run signoff/gerlna_core.toml` and `signoff run signoff/gerlna_top.toml` both ended SIGNOFF PASS,
+with zero DRC errors and an LVS match for the core with its pin pairs apart and for the top.
+
+<!-- PLOT gerlna_core: the caption names its run (command, commit) -->
+![Drawn core gerlna_core](gerlna_core.png)
+
+## Open items
+
+The project's pending list (`signoff/pending`) holds these items at commit 8a56dcf:
+
+- The model_agreement row and the model are still listed as not built, although the model and its testbench
+  are in the project and the run of the table above met the row at every corner. That run ends SIGNOFF FAIL
+  for this reason alone, because a pending row under which nothing fails must be removed.
+- The planted circuit fault that must move a figure of the model is not written yet.
+- The yield of the trim procedure over thousands of model instances, a recorded make target, is not made yet.
+- This datasheet is listed as not written. Its plots are still to be drawn.
+- The noise figure at 1 MHz (stretch) is missed. At 1 MHz the noise of Rb2 and of the gate filters reaches
+  out through Cc2, because the gates are biased through resistors.
+- The matching-stage headroom (stretch) is missed by design. A stacked current source under the inverter
+  would lack 373 mV at slow_cold (schematic, table above), so the matching stage stays a plain self-biased
+  inverter.

@@ -1,0 +1,9 @@
+# Datasheet
+
+## Electrical characteristics
+
+<!-- BEGIN GENERATED electrical -->
+old table
+<!-- END GENERATED electrical -->
+
+## Trim

@@ -1,0 +1,8 @@
+# Macro
+
+## Results
+
+<!-- BEGIN GENERATED results -->
+<!-- END GENERATED results -->
+
+## Ports
