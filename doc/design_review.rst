@@ -173,7 +173,8 @@ limit was eased.
      - Once the core has its layout key, a fault that patches only a schematic moves no row.
      - high
      - A circuit fault patches the schematic and the layout script alike, and its entry rebuilds the GDS.
-     - The faults check on ``tests/faults/rf_in_rhigh.patch``.
+     - The faults check on ``tests/faults/rf_in_rhigh.patch`` (``s11`` row) and
+       ``tests/faults/cc2_units_small.patch`` (``nf`` row).
    * - 13
      - LVS of the top alone, with its probe pairs joined, passes a Cc2 drawn to in rather than cin, or a Cf
        drawn to in rather than fb; and the schematic's wire loads are ideal elements that LVS refuses.

@@ -240,7 +240,9 @@ def mim(canvas, name, side, nets, lead=True):
         pins.insert(0, (top, "M3", db.Box(tx0, -2000 - pad - 200, tx1, -1800), (tx0 + tx1) // 2 - STUB // 2,
                         (tx0 + tx1) // 2 + STUB // 2))
     item = Item(name, cell, pins)
-    item.side = s
+    # The kit's top-plate margin follows its via grid and changes with the side, so the drawn
+    # plates are kept for the bridges.
+    item.plates = {metal: pcell.bbox_per_layer(canvas.layer(metal)) for metal in ("M5", "TM1")}
     return item
 
 

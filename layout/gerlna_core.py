@@ -312,8 +312,10 @@ def bridges(canvas, cell, plan, row):
     units = sorted((x, base - item.bbox.bottom, item) for item, x in row.x)
     y0, y1 = BRIDGE
     for (xa, ya, a), (xb, _, b) in zip(units, units[1:]):
-        canvas.box(cell, "M5", xa + a.side + 600, ya + y0, xb - 600, ya + y1)
-        canvas.box(cell, "TM1", xa + a.side - 390, ya + y0, xb + 390, ya + y1)
+        for metal in ("M5", "TM1"):
+            left, right = a.plates[metal], b.plates[metal]
+            top = min(y1, left.top, right.top)
+            canvas.box(cell, metal, xa + left.right, ya + y0, xb + right.left, ya + top)
 
 
 def bus(canvas, cell, plan, net, y):
