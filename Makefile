@@ -22,7 +22,7 @@ sim:
 # The run empties its folder first, so the commit taken at its start is written there once it ends
 signoff:
 	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty); \
-	signoff run $(CONFIG) --out $(RUN) $(if $(JOBS),-j $(JOBS)); status=$$?; \
+	signoff run $(CONFIG) --out $(RUN) $(if $(JOBS),-j $(JOBS)) $(if $(RELEASE),--release); status=$$?; \
 	mkdir -p $(RUN) && echo $$commit > $(RUN)/commit; exit $$status
 
 tables:

@@ -115,17 +115,25 @@ row runs, and typical is the tt value (the median of the tt samples where the ro
 | dac_headroom | Lowest DAC unit drain at code 15, above the drain voltage where a unit loses 2% of its current | slow_hot, slow_cold | 33.16 |  | 107.3 | mV | at least 0 mV | extracted layout of gerlna_core | met |
 <!-- END GENERATED electrical -->
 
-<!-- PLOT gain_nf: the caption names its run (command, corner, commit) and its netlist -->
 ![Gain from the EMF and noise figure, 10 to 100 MHz](gain_nf.png)
 
-<!-- PLOT s11: the caption names its run (command, corner, commit) and its netlist -->
+Gain and noise figure at the four corners with the production-trim code held (extracted layout, `make plots`
+at commit d51efe8, runs listed in `doc/plots.txt`).
+
 ![Input reflection against 400 ohm](s11.png)
 
-<!-- PLOT rejection: the caption names its run (command, corner, commit) and its netlist -->
+Input reflection against 400 ohm at the four corners (extracted layout, the same runs).
+
 ![Rejection of the injected current at 30 MHz](rejection.png)
 
-<!-- PLOT startup: the caption names its run (command, corner, commit) and its netlist -->
-![Bias nodes at power-up](startup.png)
+Rejection of the injected current at 30 MHz on the 20 mismatch samples of each corner, each trimmed at its
+corner (extracted layout, `signoff sim signoff/gerlna.toml cancel --corner CORNER` from `make plots` at commit
+d51efe8).
+
+![Bias nodes at power-up](powerup.png)
+
+The bias nodes and out from the supply ramp at tt, with the time at which each enters 1% of its final value
+(extracted layout, `make plots` at commit d51efe8).
 
 ## Trim procedure
 
@@ -168,8 +176,10 @@ set if the in-phase response is positive at both ends, and code 0 otherwise. The
 flagged part. The sign-off fails any mismatch instance whose null lies outside the range, and none of the 80
 instances of the cancellation row in the run of the table above was flagged.
 
-<!-- PLOT code_response: the caption names its run (command, corner, commit) and its netlist -->
-![In-phase response at each code](code_response.png)
+![In-phase response at each code](trim_codes.png)
+
+The in-phase response that the procedure reads at each code at tt, by AC at 30 MHz, with the code found and
+the interpolated null (extracted layout, `make plots` at commit d51efe8).
 
 ## Model
 
@@ -194,8 +204,9 @@ The drawn core `gerlna_core` is 300.9 um by 488.6 um, as the layout script print
 `signoff run signoff/gerlna_core.toml` and `signoff run signoff/gerlna_top.toml` both ended SIGNOFF PASS,
 with zero DRC errors and an LVS match for the core with its pin pairs apart and for the top.
 
-<!-- PLOT gerlna_core: the caption names its run (command, commit) -->
 ![Drawn core gerlna_core](gerlna_core.png)
+
+The drawn core, rendered by `make picture` from the GDS of `make gds`.
 
 ## Open items
 
