@@ -58,7 +58,8 @@ CORNERS := tt slow_hot slow_cold fast_cold
 YIELD_RUNS := build/yield
 
 yield: deps gds
-	rm -rf $(YIELD_RUNS)
+	rm -rf $(YIELD_RUNS) && mkdir -p $(YIELD_RUNS)
+	echo $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty) > $(YIELD_RUNS)/commit
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner --out $(YIELD_RUNS)/model-$$corner || exit 1; \
 		signoff sim $(CONFIG) cancel --corner $$corner --out $(YIELD_RUNS)/cancel-$$corner || exit 1; \

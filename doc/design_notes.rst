@@ -106,6 +106,9 @@ Bench faults
   bench uses ``gt`` and ``lt``.
 - After a second ``noise`` run the integrated-noise plot is current, so the
   ``canceltest`` bench sets the spectrum plot before it reads it.
+- The ``model`` bench's sweep of gm2 and gm3 over the codes left out held, so the transistor rejection
+  that followed it read 0 dB on its first run (tt, extracted). The sweep now wires the macro again when it
+  ends.
 
 Noise of the bias network
 -------------------------
@@ -301,3 +304,13 @@ the extraction kept only unit26's name and called the others by generated names.
 a text label on each unit drain, the extraction names them ``xbias_unit0`` to ``xbias_unit26``, and the bench
 probes those names. LVS still matches, and the headroom reads 33.2 mV at slow_hot and 107.3 mV at slow_cold
 on the extraction (``signoff sim signoff/gerlna.toml dachead``, commit f6dc8dc), as on the schematic.
+
+Coupling bridges drawn for one plate size
+-----------------------------------------
+
+The second planted circuit fault draws the Cc2 units 30 um on a side. With that patch alone LVS failed and the
+``model`` bench read Cc2 as 1.40 pF, one unit, because the layout script drew the joins between neighbouring
+plates for the kit cell's top-plate margin at 60 um (0.39 um), while at 30 um it is 0.51 um, so three units
+floated. The script now keeps each capacitor's drawn plate edges and draws the joins to them. The GDS of the
+design itself is unchanged (KLayout's layout compare, commit 7886987), and with the patch applied the core
+matches LVS (``signoff run signoff/gerlna_core.toml --only lvs`` on a patched copy).

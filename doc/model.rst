@@ -108,3 +108,76 @@ again, and runs the whole macro's .noise at 10, 30 and 100 MHz in the same sessi
 ``model_agreement`` row holds to 0.3 dB, with both figures beside it. It also runs the procedure on the model
 and on the transistors, at the production conditions and at the corner, and prints both codes and both
 rejections, and writes everything to ``model.json`` in its run folder for the yield estimate.
+
+Agreement
+---------
+
+``signoff run signoff/gerlna.toml --release`` at commit 9f16e3b, extracted layout, production-trim code held.
+The terms are parts of F - 1 at 30 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF, model
+     - NF, transistors
+     - rf
+     - m2_m3
+     - bias
+     - flicker
+     - rb2
+     - others
+   * - tt
+     - 1.134 dB
+     - 1.128 dB
+     - 0.070
+     - 0.118
+     - 0.058
+     - 0.036
+     - 0.014
+     - 0.002
+   * - slow_hot
+     - 1.732 dB
+     - 1.723 dB
+     - 0.096
+     - 0.187
+     - 0.127
+     - 0.050
+     - 0.024
+     - 0.007
+   * - slow_cold
+     - 0.839 dB
+     - 0.835 dB
+     - 0.055
+     - 0.079
+     - 0.040
+     - 0.030
+     - 0.008
+     - 0.001
+   * - fast_cold
+     - 0.803 dB
+     - 0.799 dB
+     - 0.054
+     - 0.080
+     - 0.032
+     - 0.028
+     - 0.009
+     - 0.001
+
+The model reads at most 0.009 dB above the transistors at 30 MHz and 0.03 dB at 10 and 100 MHz. Such a close
+fit is expected rather than earned: at the reference frequency every figure comes from the same linear network
+and the same sample, so what remains is the noise that the held ports change (chiefly Rb2's, which the model
+carries across Cc2 explicitly) and the phases that it drops from gm1, gm2 and gm3. The rejection is read 0.2
+to 1.2 dB low, from those phases.
+
+Note that the ``rb2`` term must carry both of Rb2's paths. Most of its current flows through Cc2 into X and
+is amplified there like the signal, so by the model's own terms at tt the direct path alone (what a
+measurement with cin held shows) is 0.31 of the whole term at 30 MHz and 0.79 at 10 MHz.
+
+Planted fault
+-------------
+
+``tests/faults/cc2_units_small.patch`` draws the Cc2 units 30 um on a side. The ``model`` bench at tt reads
+Cc2 as 5.43 pF instead of 20.74 pF and the ``rb2`` term as 0.075 instead of 0.014, and the model follows the
+transistors (1.352 against 1.345 dB at 30 MHz), while the ``nf`` row fails at slow_hot with 4.02 dB at 10 MHz
+(``signoff run signoff/gerlna.toml --only faults`` at commit 7886987, extracted layout).

@@ -22,6 +22,19 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - 25 min 31 s wall, 50.5 min of CPU (2974 s user, 56 s system)
      - ``/usr/bin/time signoff run signoff/gerlna.toml -j 2`` at commit 8a56dcf, with other runs sharing the
        machine
+   * - Whole ``signoff run signoff/gerlna.toml --release``, the model bench and both circuit faults included
+     - 10 min 24 s wall, 52.6 min of CPU (3097 s user, 59 s system)
+     - ``/usr/bin/time make signoff RELEASE=1`` at commit 9f16e3b, with ``make yield`` sharing the machine
+   * - ``model`` bench at one corner (two trims, two code sweeps, two sets of block figures, .noise)
+     - 75 s of CPU at tt
+     - ``signoff sim signoff/gerlna.toml model --corner tt``, commit 8a56dcf, extracted
+   * - ``make yield`` (model bench at four corners and on three tt samples, cancel and biasmatch samples,
+       40,000 model instances)
+     - 13 min 7 s wall, 25 min of CPU (1462 s user, 49 s system), of which 3 min for the instances
+     - ``/usr/bin/time make yield`` at commit 9f16e3b, with the sign-off run sharing the machine
+   * - ``make plots``
+     - 6 min 17 s wall, 11 min of CPU (633 s user, 30 s system)
+     - ``/usr/bin/time make plots`` at commit d51efe8, ``-j 2``, with other runs sharing the machine
    * - ``signoff run`` of ``gerlna_core`` (DRC, LVS, extraction, one row, the layout fault) and of ``gerlna``
      - 18 s and 11 s wall
      - commit 9bcea93

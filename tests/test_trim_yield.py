@@ -100,3 +100,18 @@ def test_a_record_without_its_law_is_refused():
               "figures": {}}
     with pytest.raises(YieldError, match="lacks"):
         Corner.from_record(record)
+
+
+def test_runs_commit_reads_the_commit_file(tmp_path):
+    (tmp_path / "commit").write_text("9f16e3b\n")
+    assert trim_yield.runs_commit(tmp_path) == "9f16e3b"
+    (tmp_path / "commit").write_text("9f16e3b-dirty\n")
+    assert trim_yield.runs_commit(tmp_path) == "9f16e3b with uncommitted changes"
+
+
+@pytest.mark.parametrize("text", [None, "", "not a commit\n", "9f16e3b extra\n"])
+def test_runs_commit_refuses_a_missing_or_garbled_file(tmp_path, text):
+    if text is not None:
+        (tmp_path / "commit").write_text(text)
+    with pytest.raises(YieldError):
+        trim_yield.runs_commit(tmp_path)
