@@ -21,11 +21,9 @@ with Amplifier("gerlna trim at the corner, then the injected-current response ag
     if result.out_of_range:
         sys.exit(f"no null in range: codes 0 and 15 give the same sign, and the search stopped at code {result.code}")
 
-    trimmed = amplifier.injected_response()
-    amplifier.cancel_input(grounded=True)
-    reference = amplifier.injected_response()
+    rejection = amplifier.rejection_db()
 
-figures = {"null_code": null_code(result), "rejection_db": 20 * math.log10(abs(reference) / abs(trimmed))}
+figures = {"null_code": null_code(result), "rejection_db": rejection}
 if os.environ.get("SIGNOFF_DIR"):
     record = {"corner": os.environ.get("SIGNOFF_CORNER", "tt"), "seed": corner["seed"], "code": result.code, **figures}
     Path(os.environ["SIGNOFF_DIR"], "cancel.json").write_text(json.dumps(record, indent=1) + "\n")

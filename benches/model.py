@@ -1,22 +1,10 @@
 import json
-import math
 import os
 from pathlib import Path
 
 from gerlna import model
 from gerlna.bench import PRODUCTION, corner_from_environment, print_figures
 from gerlna.blocks import Blocks
-from gerlna.measure import in_phase
-
-
-def transistor_rejection(blocks):
-    trimmed = blocks.injected_response()
-    blocks.cancel_input(grounded=True)
-    try:
-        reference = blocks.injected_response()
-    finally:
-        blocks.cancel_input(grounded=False)
-    return 20 * math.log10(abs(reference) / abs(trimmed))
 
 
 def law_record(law):
@@ -40,11 +28,11 @@ with Blocks("gerlna model block figures, the procedure on transistors and on the
     transistor_nf = {frequency: float(blocks.noise_figure(frequency, frequency, 1, "lin")[1][0])
                      for frequency in model.NOISE_FREQUENCIES}
     _, gain, s11 = blocks.small_signal(1, model.REFERENCE, model.REFERENCE, "lin")
-    rejection_held = transistor_rejection(blocks)
+    rejection_held = blocks.rejection_db()
 
     # TRIM AT THE CORNER, AS IN THE CANCEL BENCH
     at_corner = blocks.trim("ac")
-    rejection_corner = transistor_rejection(blocks)
+    rejection_corner = blocks.rejection_db()
 
 modelled_corner = model.trim_instance(parameters, law)
 model_nf = {frequency: model.noise_figure_db(parameters, frequency) for frequency in model.NOISE_FREQUENCIES}

@@ -74,7 +74,7 @@ Block figures
 
 The ``model`` bench (``benches/model.py``, ``gerlna/blocks.py``) runs one ngspice session on the extracted
 core at the corner, so every figure comes from one mismatch sample. Bench links of 1 mohm or 1 Tohm, which
-make no noise, and 1 F holds open the stages apart, and each figure is taken through the core's pins,
+make no noise, and holds of 1 F open the stages apart, and each figure is taken through the core's pins,
 because the flat extraction has no device names to probe.
 
 .. list-table::

@@ -189,6 +189,16 @@ class Amplifier(_SessionBench):
         output, generator, port = self._injected_ac()
         return output / ((generator - port) / 10e3)
 
+    def rejection_db(self):
+        """Injected-current response with the cancelling input grounded, over that at the present code."""
+        trimmed = self.injected_response()
+        self.cancel_input(grounded=True)
+        try:
+            reference = self.injected_response()
+        finally:
+            self.cancel_input(grounded=False)
+        return 20 * math.log10(abs(reference) / abs(trimmed))
+
     def code_response(self, code):
         """Output over the test generator at one code by AC at 30 MHz, the phasor that a capture gives."""
         self.set_code(code)

@@ -178,7 +178,7 @@ def noise_terms(parameters, frequency=REFERENCE):
     p = parameters
     network = Network(p, frequency)
     four_kt = p.four_kt
-    f0 = REFERENCE / frequency
+    f0_over_f = REFERENCE / frequency
     w = network.omega
 
     # Rf, a current across it: T_f = gm3 (Z_yx - Z_yy) - gm2 (Z_xx - Z_xy)
@@ -190,7 +190,7 @@ def noise_terms(parameters, frequency=REFERENCE):
     # RESIDUAL OF THE RATIO ERROR
     # The matching stage's noise at Y reaches out as gm3 Z_yy - gm2 Z_xy = gm3 Z_xy (A0 - gm2/gm3), zero at
     # the null, so this term grows with the square of the ratio error.
-    s_matching = four_kt * p.gm1 * (p.enf1 + p.flicker1 * f0)
+    s_matching = four_kt * p.gm1 * (p.enf1 + p.flicker1 * f0_over_f)
     residual = s_matching * abs(p.gm3 * network.z_xy * (network.cancelling_ratio - p.gm2 / p.gm3)) ** 2
 
     # BIAS SOURCES UNDER OUT
@@ -198,13 +198,13 @@ def noise_terms(parameters, frequency=REFERENCE):
     bias = p.s_out_white - channel
 
     # FLICKER, output stage
-    flicker = p.s_out_flicker * f0
+    flicker = p.s_out_flicker * f0_over_f
 
     # GATE NETWORKS
     # The bias gate filters (Mb2's and Mbs's) reach out alone and fall as (f0/f)^2. Rb2's direct share,
     # S_g2 gm2^2 / (w0 Cc2)^2, is taken out here and carried whole by the next term.
     w0 = 2 * math.pi * REFERENCE
-    gate_filters = (p.s_out_gate - p.s_gate2 * (p.gm2 / (w0 * p.cc2)) ** 2) * f0**2
+    gate_filters = (p.s_out_gate - p.s_gate2 * (p.gm2 / (w0 * p.cc2)) ** 2) * f0_over_f**2
 
     # RB2 THROUGH CC2
     # Its current i_g reaches out directly as -gm2 i_g / (jw Cc2), and kappa i_g flows through Cc2 into X,

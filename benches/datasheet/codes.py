@@ -4,7 +4,7 @@ from pathlib import Path
 
 from gerlna.bench import Amplifier, corner_from_environment, print_figures
 from gerlna.measure import in_phase
-from gerlna.trim import LAST_CODE
+from gerlna.trim import LAST_CODE, null_code
 
 corner = corner_from_environment()
 folder = Path(os.environ.get("SIGNOFF_DIR") or "build/datasheet")
@@ -19,12 +19,8 @@ direction = responses[0] - responses[LAST_CODE]
 along = [in_phase(responses[code], direction) for code in range(LAST_CODE + 1)]
 
 # NULL BETWEEN THE CODES
-# The first sign change, by linear interpolation; a response of one sign throughout has no null.
-null = None
-for code in range(LAST_CODE):
-    if along[code] > 0 >= along[code + 1]:
-        null = code + along[code] / (along[code] - along[code + 1])
-        break
+# The search's own codes bracket the null; a result out of range has none.
+null = None if result.out_of_range else null_code(result)
 
 (folder / "codes.json").write_text(json.dumps({
     "code": result.code,
