@@ -168,7 +168,7 @@ The model reads at most 0.009 dB above the transistors at 30 MHz and 0.03 dB at 
 fit is expected rather than earned: at the reference frequency every figure comes from the same linear network
 and the same sample, so what remains is the noise that the held ports change (chiefly Rb2's, which the model
 carries across Cc2 explicitly) and the phases that it drops from gm1, gm2 and gm3. The rejection is read 0.2
-to 1.2 dB low, from those phases.
+to 1.2 dB low. Those dropped phases are the likely cause, but no run has checked it.
 
 Note that the ``rb2`` term must carry both of Rb2's paths. Most of its current flows through Cc2 into X and
 is amplified there like the signal, so by the model's own terms at tt the direct path alone (what a

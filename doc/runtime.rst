@@ -13,8 +13,9 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
        configurations with their faults, pending list
-     - 535 s wall, 57 min of CPU (3366 s user, 61 s system); 491 s and 51 min at commit 07d6b40
-     - ``/usr/bin/time bash .ci/run`` at commit 74e65f6, with a copy of the shared folder beside the clone
+     - 549 s wall, 52 min of CPU (3082 s user, 64 s system); 566 s and 52 min at commit ff41944, 535 s and
+       57 min at commit 74e65f6, before the model bench and the second circuit fault
+     - ``/usr/bin/time bash .ci/run`` at commit 3ce9339, with a copy of the shared folder beside the clone
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
      - 8 min 18 s wall, 50 min of CPU
      - commit 0d9fb61, with ``make crossings`` sharing the machine
@@ -56,5 +57,6 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - 172 s with a 1 ns longest step, 55 s with 5 ns
      - ``benches/job.py`` by hand, commit e907de0
 
-The function rows are now the largest part of CI, four benches of about 5 CPU-minutes. On a 2-core machine
-the whole CI run would take about 26 minutes, inside CI's 120-minute limit.
+The function rows are the largest part of CI, four benches of about 5 CPU-minutes; the model bench adds
+about 75 CPU-s a corner. On a 2-core machine the whole CI run would take about 27 minutes, inside CI's
+120-minute limit.

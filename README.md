@@ -72,10 +72,11 @@ minimum, typical and maximum.
 
 The noise model (`gerlna/model.py`, described in `doc/model.rst`) starts from equation (9) of the reference
 paper and takes its parameters from block simulations of the extracted core at each corner. Its noise figure
-at 30 MHz lies within 0.009 dB of the transistors' at every corner (the model_agreement row), and it finds the
-same trim code. `make yield` runs the tester's procedure on 10,000 model instances a corner, trimmed at 27 C
-and 1.2 V and held: every null lies in range, and 3 of the 10,000 slow_hot instances fall under 20 dB of
-rejection with the held code (`doc/yield.rst`).
+at 30 MHz lies within 0.009 dB of the extracted transistors' at every corner in the run above (the
+model_agreement row), and it finds the same trim code. `make yield` runs the tester's procedure on 10,000 model
+instances a corner, trimmed at 27 C and 1.2 V and held: every null lies in range, and 3 of the 10,000 slow_hot
+instances fall under 20 dB of rejection with the held code (model, runs started at commit 9f16e3b,
+`doc/yield.rst`).
 
 The core is 300.9 um by 488.6 um. `signoff/gerlna_core.toml` and `signoff/gerlna_top.toml` judge the drawn
 core, with its probe pin pairs apart, and the top `gerlna`, whose straps join them. Both pass DRC with zero
