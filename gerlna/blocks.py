@@ -52,13 +52,11 @@ class Blocks(Amplifier):
 
     def __init__(self, title, corner, folder=None):
         super().__init__(title, corner, folder, body=BLOCKS, name="blocks")
-        self.state = "macro"
 
     def configure(self, state):
         closed = STATES[state]
         for link in LINKS:
             self.session.alter(link, CLOSED if link in closed else OPEN)
-        self.state = state
 
     def _drive(self, source, frequency):
         """AC of 1 on one source, every other drive at 0, then one frequency."""
@@ -72,6 +70,11 @@ class Blocks(Amplifier):
 
     def _phasor(self, name):
         return complex(self.session.vector(name)[0])
+
+    def _to_out(self, source, node):
+        """Current into the held out over the drive at one node, at the reference frequency."""
+        self._drive(source, model.REFERENCE)
+        return self._phasor("i(vout)") / self._phasor(f"v({node})")
 
     def _density(self, output, frequency):
         """One-sided density of the sensed current, A^2/Hz (a 1 ohm CCVS)."""
@@ -109,8 +112,7 @@ class Blocks(Amplifier):
         figures["y_cin"] = -self._phasor("i(vcancel)") / drive
         self._drive("vcancel", model.LOW)
         figures["y_cin_low"] = -self._phasor("i(vcancel)") / self._phasor("v(cancel_in)")
-        self._drive("vadder", model.REFERENCE)
-        figures["t_ain"] = self._phasor("i(vout)") / self._phasor("v(adder_in)")
+        figures["t_ain"] = self._to_out("vadder", "adder_in")
         self._drive("vout", model.REFERENCE)
         figures["y_out"] = -self._phasor("i(vout)") / self._phasor("v(out)")
         figures["s_out"] = [self._density("v(out_sense)", frequency) for frequency in model.NOISE_FREQUENCIES]
@@ -125,10 +127,8 @@ class Blocks(Amplifier):
         try:
             for code in range(model.CODES):
                 self.set_code(code)
-                self._drive("vcancel", model.REFERENCE)
-                gm2.append(-(self._phasor("i(vout)") / self._phasor("v(cancel_in)")).real)
-                self._drive("vadder", model.REFERENCE)
-                gm3.append((self._phasor("i(vout)") / self._phasor("v(adder_in)")).real)
+                gm2.append(-self._to_out("vcancel", "cancel_in").real)
+                gm3.append(self._to_out("vadder", "adder_in").real)
         finally:
             self.set_code(held)
             self.configure("macro")

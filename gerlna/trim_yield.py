@@ -55,8 +55,6 @@ class Corner:
     production_law: model.CodeLaw
     held: model.Parameters
     held_law: model.CodeLaw
-    code: int  # production-trim code of the transistors
-    figures: dict
 
     @classmethod
     def from_record(cls, record):
@@ -66,9 +64,7 @@ class Corner:
                 production=model.Parameters.from_mapping(record["production"]["parameters"]),
                 production_law=model.CodeLaw(**{k: tuple(v) for k, v in record["production"]["law"].items()}),
                 held=model.Parameters.from_mapping(record["held"]["parameters"]),
-                held_law=model.CodeLaw(**{k: tuple(v) for k, v in record["held"]["law"].items()}),
-                code=int(record["production"]["code"]),
-                figures=dict(record["figures"]))
+                held_law=model.CodeLaw(**{k: tuple(v) for k, v in record["held"]["law"].items()}))
         except (KeyError, TypeError) as error:
             raise YieldError(f"a model record lacks {error}") from None
 

@@ -21,7 +21,7 @@ def linear_law(null, slope=0.05):
 def ideal_corner(null=8.3):
     law = linear_law(null)
     parameters = law.at(ideal(), 8)
-    return Corner("tt", parameters, law, parameters, law, 8, {})
+    return Corner("tt", parameters, law, parameters, law)
 
 
 # SPREADS READ
