@@ -13,9 +13,9 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
        configurations with their faults, pending list
-     - 549 s wall, 52 min of CPU (3082 s user, 64 s system); 566 s and 52 min at commit ff41944, 535 s and
+     - 523 s wall, 50 min of CPU (2936 s user, 62 s system); 549 s and 52 min at commit 3ce9339, 535 s and
        57 min at commit 74e65f6, before the model bench and the second circuit fault
-     - ``/usr/bin/time bash .ci/run`` at commit 3ce9339, with a copy of the shared folder beside the clone
+     - ``/usr/bin/time bash .ci/run`` at commit 92dc05d, with a copy of the shared folder beside the clone
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
      - 8 min 18 s wall, 50 min of CPU
      - commit 0d9fb61, with ``make crossings`` sharing the machine
