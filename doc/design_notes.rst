@@ -314,3 +314,15 @@ plates for the kit cell's top-plate margin at 60 um (0.39 um), while at 30 um it
 floated. The script now keeps each capacitor's drawn plate edges and draws the joins to them. The GDS of the
 design itself is unchanged (KLayout's layout compare, commit 7886987), and with the patch applied the core
 matches LVS (``signoff run signoff/gerlna_core.toml --only lvs`` on a patched copy).
+
+Two layouts drawn at once
+-------------------------
+
+The project's CI failed at commit c7ec12e: the sign-off run builds the GDS of both planted circuit faults
+at the same time, and the build of ``cc2_units_small`` ended with error 1 while the other passed. The kit's
+PCell library preprocesses each of its modules into a file of fixed name in the temporary folder
+(``bondpad_code_pre.py`` and the like) and deletes it after loading, so one build deleted a file that the
+other was still loading (``FileNotFoundError``). On a clean clone the layout script failed in 3 of 60 runs
+of 3 at once. It now gives the kit's library a temporary folder of its own for the load and removes it
+after; 36 runs of 4 at once all passed, and the GDS is unchanged (KLayout's layout compare against the
+build of c7ec12e).

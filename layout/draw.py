@@ -1,11 +1,23 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# The kit's PCell library writes each module, preprocessed, to a fixed name in the temporary folder and
+# removes it after loading, so two layouts drawn at once (the fault builds of a sign-off run) delete each
+# other's files. Each load gets a folder of its own.
+_SHARED_TEMP = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="gerlna_pycells_")
+try:
+    import sg13g2_pycell_lib  # noqa: F401, E402  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _SHARED_TEMP
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
