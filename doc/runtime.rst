@@ -13,9 +13,10 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
        configurations with their faults, pending list
-     - 523 s wall, 50 min of CPU (2936 s user, 62 s system); 549 s and 52 min at commit 3ce9339, 535 s and
-       57 min at commit 74e65f6, before the model bench and the second circuit fault
-     - ``/usr/bin/time bash .ci/run`` at commit 92dc05d, with a copy of the shared folder beside the clone
+     - 587 s wall, 55.5 min of CPU (3260 s user, 69 s system); 523 s and 50 min at commit 92dc05d, 549 s
+       and 52 min at commit 3ce9339, 535 s and 57 min at commit 74e65f6, before the model bench and the
+       second circuit fault
+     - ``/usr/bin/time bash .ci/run`` at commit 3fc99b4, with a copy of the shared folder beside the clone
    * - Whole ``signoff run signoff/gerlna.toml``, fault included
      - 8 min 18 s wall, 50 min of CPU
      - commit 0d9fb61, with ``make crossings`` sharing the machine
@@ -58,5 +59,5 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - ``benches/job.py`` by hand, commit e907de0
 
 The function rows are the largest part of CI, four benches of about 5 CPU-minutes; the model bench adds
-about 75 CPU-s a corner. On a 2-core machine the whole CI run would take about 27 minutes, inside CI's
+about 75 CPU-s a corner. On a 2-core machine the whole CI run would take about 28 minutes, inside CI's
 120-minute limit.
