@@ -11,7 +11,7 @@ xrb3a g3 vg3 vss rhigh w=0.5u l=30u
 xrb3b g3 vg3 vss rhigh w=0.5u l=30u
 
 * FOLLOWER
-* gm3 = gm2/16, about 2.2 mS at 0.14 mA. Wide and at L = 0.3 um for a low VGS, so vg3 keeps
+* gm3 of about 1.7 mS at 0.115 mA, gm/Id near 15 as M2 has. Wide and at L = 0.3 um for a low VGS, so vg3 keeps
 * headroom at 1.14 V and -20 C. Bulk on vss, so gmb3 is in the output conductance.
 xm3 vdd g3 out vss sg13_lv_nmos w=24u l=0.3u ng=2
 .ends lna_adder

@@ -29,10 +29,10 @@ xpbias_sink pbias iref vss vss sg13_lv_nmos w=6u l=4u ng=6
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 
 * CURRENT DAC
-* Each unit of two reference fingers sinks 3.45 uA from the vbp2 diode, 38 uA at code 8.
-* Three fixed units make I(M2) = I0 (3 + code)/11, 0.27 to 1.64 of I0. The null of a slow, cold
-* part needs up to 1.5 I0, because gm3 in weak inversion rises faster in the cold than gm2.
-* The fixed units have an always-on switch, so every unit sees the same drain voltage.
+* Each unit of two reference fingers sinks 3.33 uA from the vbp2 diode, 53 uA at code 8.
+* Eight fixed units make I(M2) = I0 (8 + code)/16, 0.5 to 1.44 of I0, so a step near the nulls
+* (codes 5 to 11 over the corners) stays under 7% of I(M2). The fixed units have an always-on
+* switch, so every unit sees the same drain voltage.
 * FIXED UNITS
 xunit0 unit0 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch0 vbp2 vdd unit0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -40,6 +40,16 @@ xunit1 unit1 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch1 vbp2 vdd unit1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xunit2 unit2 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch2 vbp2 vdd unit2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit3 unit3 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch3 vbp2 vdd unit3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit4 unit4 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch4 vbp2 vdd unit4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit5 unit5 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch5 vbp2 vdd unit5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit6 unit6 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch6 vbp2 vdd unit6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xunit7 unit7 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xswitch7 vbp2 vdd unit7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * TRIM3 UNITS
 xunit12 unit12 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch12 vbp2 trim3_on unit12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -76,29 +86,37 @@ xunit26 unit26 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch26 vbp2 trim0_on unit26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * LOAD REFERENCE
-* The diode has the density of Mb2 at 1:91, and the four legs that feed the replica make
-* Mb2 carry 0.83 I(M2) at every code. Every device on vbp2 has Mb2's L = 1 um.
-xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=6.6u l=1u ng=5
-xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
-xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
-xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
-xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=11.5u l=1u ng=2
+* The diode has the density of Mb2 at 1:22, and the four legs that feed the replica make
+* Mb2 carry 0.6 I(M2) at every code. Every device on vbp2 has Mb2's L = 1 um.
+xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=9.6u l=1u ng=8
+xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
+xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
+xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
+xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
 
 * M2 REPLICA
-* Two fingers each of M2 and M2b, 1:16. The replica cascode takes the unfiltered vcas, so
-* vbn2 is up before the vcas filter settles.
+* Six fingers of M2 and three of M2b, 1:16, so 120 uA at code 8 keeps the replica's share of
+* the mismatch in gm2/gm3 near that of M3's replica. The replica cascode takes the unfiltered
+* vcas, so vbn2 is up before the vcas filter settles.
 xreplica_cascode0 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica_cascode1 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica_cascode2 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica0 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica1 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica2 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica3 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica4 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica5 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 
 * CASCODE BIAS
-* The diode carries 31 uA that follow the code, and the 7.7 kohm resistor also carries a fixed
-* 11 uA, so d2 rises with the code about as fast as the saturation voltage of M2.
-xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=5.83u l=1u ng=1
-xcascode_diode vcas_unfiltered vcas_unfiltered cascode_foot vss sg13_lv_nmos w=2.5u l=0.2u ng=1
-xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xcascode_resistor cascode_foot vss vss rppd w=1u l=29.5u
+* The diode has M2b's current density, so vcas follows the gate voltage of M2b over the codes,
+* and d2 sits near the foot. The foot's 4.1 kohm carries a fixed 43 uA and the diode's 8 uA,
+* so d2 stays at 0.20 to 0.25 V from code 0 to 15, with M2 and M2b each about 60 mV or more
+* above saturation.
+xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=1.39u l=1u ng=1
+xcascode_diode vcas_unfiltered vcas_unfiltered cascode_foot vss sg13_lv_nmos w=1u l=0.2u ng=1
+xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xcascode_resistor cascode_foot vss vss rppd w=1u l=15.5u
 
 * CASCODE FILTER
 * M2b has no gate filter in lna_cancel, and without this one the bias noise raised the noise
@@ -115,10 +133,10 @@ xlevel_resistor level vss vss rppd w=1u l=39.75u
 
 * FOLLOWER REPLICA
 * One M3 finger, 1:2, with its drain on vdd as M3 has, because at L=0.3u the current still
-* depends strongly on VDS. Its source is the servo reference, and the 85 uA sink sits near
+* depends strongly on VDS. Its source is the servo reference, and the 55 uA sink sits near
 * the drain voltage of the reference diode.
 xfollower vdd vg3 out_ref vss sg13_lv_nmos w=12u l=0.3u ng=1
-xfollower_sink out_ref iref vss vss sg13_lv_nmos w=41u l=4u ng=41
+xfollower_sink out_ref iref vss vss sg13_lv_nmos w=33u l=4u ng=33
 
 * SERVO
 * Out above out_ref turns the sense input off, so vbs rises and Mbs gives less current.

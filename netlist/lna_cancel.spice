@@ -13,23 +13,26 @@ xrb2a g2 vbn2 vss rhigh w=0.5u l=30u
 xrb2b g2 vbn2 vss rhigh w=0.5u l=30u
 
 * CANCELING DEVICE AND CASCODE
-* gm2 of about 36 mS at 4 mA (gm/Id near 9). The cascode is needed because gm/gds of a plain
-* sg13_lv_nmos is only 14 to 18 at any length, and it keeps M2's Miller capacitance off X.
-xm2 d2 g2 vss vss sg13_lv_nmos w=160u l=0.2u ng=32
-xm2b out vcas d2 vss sg13_lv_nmos w=160u l=0.2u ng=32
+* gm2 of about 32 mS at 1.9 mA, gm/Id near 17 and close to M3's inversion level, so gm2/gm3
+* follows the mirrors' current ratio over temperature. L = 0.2 um, since the halo leaves no more
+* current per width at 0.13 um. The cascode is needed because gm/gds of a plain sg13_lv_nmos is
+* only 14 to 18 at any length, and it keeps M2's Miller capacitance off X. Half of M2's width is
+* enough for M2b, and its drain loads out less.
+xm2 d2 g2 vss vss sg13_lv_nmos w=480u l=0.2u ng=96
+xm2b out vcas d2 vss sg13_lv_nmos w=240u l=0.2u ng=48
 
 * OUTPUT CURRENT SOURCE
-* Mb2 carries 83% of I(M2) from a mirror that follows the code. L = 1 um quarters its flicker
-* noise against L = 0.5 um and keeps gm/gds high, and the width leaves vbp2 high enough for the
-* DAC units at 1.14 V and 85 C. Its gate filter must hold the gate still against Cgd, so about
-* 7.5 pF plus Cgs.
-xmb2 out gb2 vdd vdd sg13_lv_pmos w=600u l=1u ng=120
+* Mb2 carries 60% of I(M2) from a mirror that follows the code, which leaves the servo share at
+* least 0.3 mA at code 0. L = 1 um keeps its flicker noise low and gm/gds high, and its current
+* density sets vbp2, where the DAC units hang. Its gate filter must hold the gate still against
+* Cgd, so about 7.5 pF plus Cgs.
+xmb2 out gb2 vdd vdd sg13_lv_pmos w=210u l=1u ng=42
 xrfb gb2 vbp2 vss rhigh w=0.5u l=30u
 xcfba gb2 vdd cap_cmim w=50u l=50u
 xcfbb gb2 vdd cap_cmim w=50u l=50u
 
 * SERVO SHARE
-* The servo sets only this share (0.2 to 1.3 mA over corners, codes and mismatch), so its loop
+* The servo sets only this share (0.3 to 1.1 mA over corners and codes), so its loop
 * needs no large gain. The servo's 21.6 pF compensation sits on the Mbs gate behind 80 kohm,
 * which filters the resistor's noise to under 1% at 10 MHz. The zero near 90 kHz adds phase at
 * the servo's unity gain. A quarter goes to vdd, so at power-up the divider starts gbs near its
