@@ -89,34 +89,38 @@ xswitch26 vbp2 trim0_on unit26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * The diode has the density of Mb2 at 1:22, and the four legs that feed the replica make
 * Mb2 carry 0.6 I(M2) at every code. Every device on vbp2 has Mb2's L = 1 um.
 xload_diode vbp2 vbp2 vdd vdd sg13_lv_pmos w=9.6u l=1u ng=8
-xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
-xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
-xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
-xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=5.43u l=1u ng=1
+xload_leg0 vbn2 vbp2 vdd vdd sg13_lv_pmos w=7.24u l=1u ng=1
+xload_leg1 vbn2 vbp2 vdd vdd sg13_lv_pmos w=7.24u l=1u ng=1
+xload_leg2 vbn2 vbp2 vdd vdd sg13_lv_pmos w=7.24u l=1u ng=1
+xload_leg3 vbn2 vbp2 vdd vdd sg13_lv_pmos w=7.24u l=1u ng=1
 
 * M2 REPLICA
-* Six fingers of M2 and three of M2b, 1:16, so 120 uA at code 8 keeps the replica's share of
-* the mismatch in gm2/gm3 near that of M3's replica. The replica cascode takes the unfiltered
-* vcas, so vbn2 is up before the vcas filter settles.
+* Eight fingers of M2 and four of M2b, 1:12. At gm/Id 17 a finger's current mismatch is about
+* twice what it was at gm/Id 9, so the replica takes 150 uA at code 8 to hold its share of the
+* spread in gm2/gm3 under 2%. The replica cascode takes the unfiltered vcas, so vbn2 is up
+* before the vcas filter settles.
 xreplica_cascode0 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica_cascode1 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica_cascode2 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica_cascode3 vbn2 vcas_unfiltered replica_drain vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica0 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica1 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica2 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica3 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica4 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 xreplica5 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica6 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xreplica7 replica_drain vbn2 vss vss sg13_lv_nmos w=5u l=0.2u ng=1
 
 * CASCODE BIAS
 * The diode has M2b's current density, so vcas follows the gate voltage of M2b over the codes,
-* and d2 sits near the foot. The foot's 4.1 kohm carries a fixed 43 uA and the diode's 8 uA,
-* so d2 stays at 0.20 to 0.25 V from code 0 to 15, with M2 and M2b each about 60 mV or more
+* and d2 sits near the foot. The foot's 7.5 kohm carries a fixed 20 uA and the diode's 4 to
+* 11 uA, so d2 stays at 0.21 to 0.25 V from code 0 to 15, with M2 and M2b each at least 65 mV
 * above saturation.
 xcascode_source vcas_unfiltered vbp2 vdd vdd sg13_lv_pmos w=1.39u l=1u ng=1
 xcascode_diode vcas_unfiltered vcas_unfiltered cascode_foot vss sg13_lv_nmos w=1u l=0.2u ng=1
-xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
-xcascode_resistor cascode_foot vss vss rppd w=1u l=15.5u
+xcascode_offset cascode_foot pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+xcascode_resistor cascode_foot vss vss rppd w=1u l=28.5u
 
 * CASCODE FILTER
 * M2b has no gate filter in lna_cancel, and without this one the bias noise raised the noise
@@ -132,11 +136,11 @@ xlevel_diode vg3 vg3 level vss sg13_lv_nmos w=8u l=0.3u ng=2
 xlevel_resistor level vss vss rppd w=1u l=39.75u
 
 * FOLLOWER REPLICA
-* One M3 finger, 1:2, with its drain on vdd as M3 has, because at L=0.3u the current still
-* depends strongly on VDS. Its source is the servo reference, and the 55 uA sink sits near
-* the drain voltage of the reference diode.
-xfollower vdd vg3 out_ref vss sg13_lv_nmos w=12u l=0.3u ng=1
-xfollower_sink out_ref iref vss vss sg13_lv_nmos w=33u l=4u ng=33
+* A copy of M3, 1:1, with its drain on vdd as M3 has, because at L=0.3u the current still
+* depends strongly on VDS. At 1:2 the pair alone spread gm3 by 2.4% over mismatch. Its source
+* is the servo reference, and the 110 uA sink sits near the drain voltage of the reference diode.
+xfollower vdd vg3 out_ref vss sg13_lv_nmos w=24u l=0.3u ng=2
+xfollower_sink out_ref iref vss vss sg13_lv_nmos w=66u l=4u ng=66
 
 * SERVO
 * Out above out_ref turns the sense input off, so vbs rises and Mbs gives less current.
