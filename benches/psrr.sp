@@ -39,15 +39,14 @@ let rejection_30mhz_db = 1e30
 meas ac rejection_30mhz_db find rejection at=30meg
 
 * A failed measure keeps the value above, so that value voids the run, as does a sweep of other points.
+* The curve for the datasheet is written only when every figure is good.
 if rejection_30mhz_db gt 1e29 | length(rejection) ne 201
   echo Error: the supply-rejection measure at 30 MHz failed or the sweep is not 201 points
 else
   print rejection_min_db rejection_min_hz rejection_1mhz_db rejection_10mhz_db rejection_30mhz_db rejection_100mhz_db
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rejection
 end
-
-* CURVE FOR THE DATASHEET
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.txt rejection
 .endc
 .end

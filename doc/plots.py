@@ -18,6 +18,8 @@ SIGNOFF = "signoff/gerlna.toml"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:red", "tab:cyan", "tab:green")))
 BAND = (10e6, 100e6)
+SUPPLY_SPAN = (1e6, 100e6)
+SUPPLY_GOAL = 15  # dB, the stretch row supply_rejection
 SAMPLES = 20
 CORES = 2
 LARGEST_PNG = 80_000  # bytes
@@ -82,6 +84,37 @@ class Runs:
         if len(values) != SAMPLES or len(rows) != SAMPLES or any(row["unit"] != "dB" for row in rows):
             raise PlotError(f"{path} holds {len(values)} extracted rejection samples at {corner}, not {SAMPLES}")
         return values
+
+    def supply_rejection(self, plots, corner):
+        return supply_curve(self.sim(plots, DATASHEET, "psrr", corner) / "psrr" / corner / "psrr.txt")
+
+
+# SUPPLY-REJECTION CURVE
+# The psrr deck writes its curve by wrdata, a header line and then frequency and rejection a line.
+
+def supply_curve(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"the psrr bench left no {path}")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["frequency", "rejection"]:
+        raise PlotError(f"{path} does not begin with the columns frequency and rejection")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise PlotError(f"{path} holds a line that is no pair of numbers ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 2 or not np.isfinite(rows).all():
+        raise PlotError(f"{path} holds no curve of finite frequency and rejection pairs")
+    frequency, rejection = rows.T
+    if np.any(np.diff(frequency) <= 0) or not np.allclose((frequency[0], frequency[-1]), SUPPLY_SPAN, rtol=1e-6):
+        raise PlotError(f"{path} does not sweep upward from {SUPPLY_SPAN[0]:g} to {SUPPLY_SPAN[1]:g} Hz")
+    return frequency, rejection
+
+
+def least(curve):
+    frequency, rejection = curve
+    place = int(np.argmin(rejection))
+    return rejection[place], frequency[place]
 
 
 # DRAWING
@@ -211,6 +244,24 @@ def power_up(run, revision):
     save(fig, "powerup.png", revision)
 
 
+def supply_rejection(curves, revision):
+    fig, axes = figure()
+    axis = axes[0, 0]
+    for corner, curve in curves.items():
+        level, frequency = least(curve)
+        axis.plot(*curve, color=COLOURS[corner],
+                  label=f"{corner}, least {level:.1f} dB at {frequency / 1e6:.3g} MHz")
+    axis.axhline(SUPPLY_GOAL, color="k", linestyle="--", linewidth=1, label=f"stretch goal, {SUPPLY_GOAL} dB")
+    frequency_axis(axis)
+    axis.set_xlim(*SUPPLY_SPAN)
+    axis.set_ylim(SUPPLY_GOAL - 3, max(curve[1].max() for curve in curves.values()) + 3)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Gain from EMF over gain from vdd (dB)")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.set_title("Supply rejection at out, code 8, iref hung from vdd", fontsize=10)
+    save(fig, "psrr.png", revision)
+
+
 def main():
     revision = commit()
     runs = Runs(revision)
@@ -222,6 +273,7 @@ def main():
     trim_codes(runs.arrays(("doc/trim_codes.png",), "codes", "tt"), revision)
     rejection({corner: runs.rejection(("doc/rejection.png",), corner) for corner in CORNERS}, revision)
     power_up(runs.arrays(("doc/powerup.png",), "powerup", "tt"), revision)
+    supply_rejection({corner: runs.supply_rejection(("doc/psrr.png",), corner) for corner in CORNERS}, revision)
 
     heading = ("Runs behind the datasheet plots, written by doc/plots.py (make plots). Every run simulates the "
                "Magic extraction of gerlna_core.\n\nplot  corner  commit  command\n")
