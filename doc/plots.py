@@ -254,7 +254,7 @@ def supply_rejection(curves, revision):
     axis.axhline(SUPPLY_GOAL, color="k", linestyle="--", linewidth=1, label=f"stretch goal, {SUPPLY_GOAL} dB")
     frequency_axis(axis)
     axis.set_xlim(*SUPPLY_SPAN)
-    axis.set_ylim(SUPPLY_GOAL - 3, max(curve[1].max() for curve in curves.values()) + 3)
+    axis.set_ylim(SUPPLY_GOAL - 5, max(curve[1].max() for curve in curves.values()) + 3)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Gain from EMF over gain from vdd (dB)")
     axis.legend(fontsize=8, loc="lower right")
