@@ -135,6 +135,26 @@ d51efe8).
 The bias nodes and out from the supply ramp at tt, with the time at which each enters 1% of its final value
 (extracted layout, `make plots` at commit d51efe8).
 
+![Supply rejection from 1 to 100 MHz](psrr.png)
+
+Supply rejection is the gain from the source EMF to out over the gain from vdd to out, at mid-code (code 8)
+in the application circuit. The 20 uA reference hangs from vdd, as a current mirrored from the supply
+would, so the ripple on vdd reaches iref too. The trim pins and the test port are held from vss. At each
+corner the rejection moves by at most 1.2 dB over 1 to 100 MHz, and the stretch row `supply_rejection`
+(at least 15 dB) is met at every corner with 2.9 dB to spare.
+
+| Corner | Least, 1 to 100 MHz | At | 1 MHz | 10 MHz | 30 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt | 19.01 dB | 1 MHz | 19.01 dB | 19.19 dB | 19.25 dB | 19.86 dB |
+| slow_hot | 17.92 dB | 5.1 MHz | 18.06 dB | 17.93 dB | 18.00 dB | 18.58 dB |
+| slow_cold | 17.94 dB | 1 MHz | 17.94 dB | 18.06 dB | 18.16 dB | 19.09 dB |
+| fast_cold | 18.58 dB | 1 MHz | 18.58 dB | 18.88 dB | 18.92 dB | 19.43 dB |
+
+The table comes from `signoff sim signoff/gerlna.toml psrr --corner CORNER` at commit 5faecbd on the
+extracted layout, and the curves from the same deck through the supply-rejection plot of `make plots` at
+that commit (runs listed in `doc/plots.txt`). The schematic reads about 0.5 dB higher at every corner, with its least 18.40 dB at
+slow_cold (the same command with `--schematic`, same commit).
+
 ## Trim procedure
 
 The tester trims every part once, at 27 C and 1.2 V, in the application circuit above. It injects a current
