@@ -1,10 +1,14 @@
 import os
+import re
 import sys
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
+from layout import netlist  # noqa: E402
+from layout.placement import centroid, split  # noqa: E402
 from layout.draw import Canvas, mos, resistor, mim, tap  # noqa: E402
 from layout.route import Row, Plan  # noqa: E402
 
@@ -13,101 +17,54 @@ PORTS = ["vdd", "vss", "in", "fb", "cin", "y", "ain", "out", "vbs_drive", "vbs_l
 JOINS = [("in", "fb", "cin"), ("y", "ain"), ("vbs_drive", "vbs_load")]
 TOP_PORTS = ["vdd", "vss", "in", "out", "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in"]
 
-# TRANSISTORS
-# name: kind, drain gate source, body, finger width and length in um, fingers
-MOS = {
-    "xmatch.xmn": ("nmos", "y in vss", "vss", 2, 0.3, 4),
-    "xmatch.xmp": ("pmos", "y in vdd", "vdd", 3, 0.3, 8),
-    "xcancel.xm2": ("nmos", "d2 g2 vss", "vss", 5, 0.2, 32),
-    "xcancel.xm2b": ("nmos", "out vcas d2", "vss", 5, 0.2, 32),
-    "xcancel.xmb2": ("pmos", "out gb2 vdd", "vdd", 5, 1, 120),
-    "xcancel.xmbs": ("pmos", "out gbs vdd", "vdd", 6, 0.5, 8),
-    "xadder.xm3": ("nmos", "vdd g3 out", "vss", 12, 0.3, 2),
-    "xbias.xref": ("nmos", "iref iref vss", "vss", 1, 4, 12),
-    "xbias.xpbias_sink": ("nmos", "pbias iref vss", "vss", 1, 4, 6),
-    "xbias.xpbias": ("pmos", "pbias pbias vdd", "vdd", 8, 2, 2),
-    "xbias.xload_diode": ("pmos", "vbp2 vbp2 vdd", "vdd", 1.32, 1, 5),
-    "xbias.xreplica_cascode": ("nmos", "vbn2 vcas_unfiltered replica_drain", "vss", 5, 0.2, 2),
-    "xbias.xreplica": ("nmos", "replica_drain vbn2 vss", "vss", 5, 0.2, 2),
-    "xbias.xcascode_source": ("pmos", "vcas_unfiltered vbp2 vdd", "vdd", 5.83, 1, 1),
-    "xbias.xcascode_diode": ("nmos", "vcas_unfiltered vcas_unfiltered cascode_foot", "vss", 2.5, 0.2, 1),
-    "xbias.xcascode_offset": ("pmos", "cascode_foot pbias vdd", "vdd", 8, 2, 2),
-    "xbias.xlevel_source": ("pmos", "vg3 pbias vdd", "vdd", 8, 2, 8),
-    "xbias.xlevel_diode": ("nmos", "vg3 vg3 level", "vss", 4, 0.3, 2),
-    "xbias.xfollower": ("nmos", "vdd vg3 out_ref", "vss", 12, 0.3, 1),
-    "xbias.xfollower_sink": ("nmos", "out_ref iref vss", "vss", 1, 4, 41),
-    "xbias.xtail": ("pmos", "tail pbias vdd", "vdd", 2, 2, 1),
-    "xbias.xinput_sense": ("pmos", "mirror sense_filtered tail", "tail", 10, 2, 2),
-    "xbias.xinput_ref": ("pmos", "vbs_drive out_ref tail", "tail", 10, 2, 2),
-    "xbias.xmirror_diode": ("nmos", "mirror mirror vss", "vss", 3, 16, 1),
-    "xbias.xmirror_out": ("nmos", "vbs_drive mirror vss", "vss", 3, 16, 1),
-    "xinject.xmpi": ("pmos", "en_b test_en vdd", "vdd", 1, 0.13, 1),
-    "xinject.xmni": ("nmos", "en_b test_en vss", "vss", 0.5, 0.13, 1),
-    "xinject.xmns": ("nmos", "y test_en test_in", "vss", 2, 0.13, 1),
-    "xinject.xmps": ("pmos", "y en_b test_in", "vdd", 4, 0.13, 1),
-}
-for leg in range(4):
-    MOS["xbias.xload_leg%d" % leg] = ("pmos", "vbn2 vbp2 vdd", "vdd", 5.75, 1, 2)
-for bit in range(4):
-    pin, inverted, on = "trim%d" % bit, "trim%d_b" % bit, "trim%d_on" % bit
-    MOS["xbias.xtrim%d_invp" % bit] = ("pmos", "%s %s vdd" % (inverted, pin), "vdd", 1, 0.13, 1)
-    MOS["xbias.xtrim%d_invn" % bit] = ("nmos", "%s %s vss" % (inverted, pin), "vss", 0.5, 0.13, 1)
-    MOS["xbias.xtrim%d_bufp" % bit] = ("pmos", "%s %s vdd" % (on, inverted), "vdd", 1, 0.13, 1)
-    MOS["xbias.xtrim%d_bufn" % bit] = ("nmos", "%s %s vss" % (on, inverted), "vss", 0.5, 0.13, 1)
-UNITS = {0: "vdd", 1: "vdd", 2: "vdd"}
-UNITS.update({unit: "trim3_on" for unit in range(12, 20)})
-UNITS.update({unit: "trim2_on" for unit in range(20, 24)})
-UNITS.update({24: "trim1_on", 25: "trim1_on", 26: "trim0_on"})
-for unit, switch in UNITS.items():
-    MOS["xbias.xunit%d" % unit] = ("nmos", "unit%d iref vss" % unit, "vss", 1, 4, 2)
-    MOS["xbias.xswitch%d" % unit] = ("nmos", "vbp2 %s unit%d" % (switch, unit), "vss", 0.5, 0.13, 1)
+# DEVICES
+# Every kind, net and size comes from the schematic. Inner nets of the blocks keep their own names.
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = [ROOT / "netlist/gerlna_core.spice"] + sorted((ROOT / "netlist").glob("lna_*.spice"))
+DEVICES = netlist.read(SCHEMATIC, "gerlna_core")
+MOS = {name: device for name, device in DEVICES.items() if device.kind in ("nmos", "pmos")}
+PASSIVES = {name: device for name, device in DEVICES.items() if name not in MOS}
 
-# RESISTORS
-# name: kind, ends, width and length in um
-RES = {
-    "xmatch.xrf": ("rppd", "fb y", 1, 23),
-    "xcancel.xrb2a": ("rhigh", "g2 vbn2", 0.5, 30),
-    "xcancel.xrb2b": ("rhigh", "g2 vbn2", 0.5, 30),
-    "xcancel.xrfb": ("rhigh", "gb2 vbp2", 0.5, 30),
-    "xcancel.xrfs": ("rhigh", "gbs vbs_load", 0.5, 30),
-    "xadder.xrb3a": ("rhigh", "g3 vg3", 0.5, 30),
-    "xadder.xrb3b": ("rhigh", "g3 vg3", 0.5, 30),
-    "xbias.xcascode_resistor": ("rppd", "cascode_foot vss", 1, 29.5),
-    "xbias.xcascode_filter": ("rhigh", "vcas_unfiltered vcas", 0.5, 73),
-    "xbias.xlevel_resistor": ("rppd", "level vss", 1, 39.75),
-    "xbias.xsense_resistor": ("rhigh", "out sense_filtered", 0.5, 60),
-}
 
-# MIM CAPACITORS
-# name: top plate, bottom plate, side in um
-CAP = {
-    "xmatch.xcf": ("fb y", 6),
-    "xcancel.xcfba": ("gb2 vdd", 50),
-    "xcancel.xcfbb": ("gb2 vdd", 50),
-    "xcancel.xcomp0": ("gbs vss", 60),
-    "xcancel.xcomp1": ("gbs vss", 60),
-    "xcancel.xcomp2": ("gbs vss", 60),
-    "xcancel.xcomp3": ("gbs vdd", 60),
-    "xbias.xcascode_cap0": ("vcas vss", 40),
-    "xbias.xcascode_cap1": ("vcas vss", 40),
-    "xbias.xsense_cap": ("sense_filtered vss", 20),
-}
-for unit in "abcd":
-    CAP["xcancel.xcc2" + unit] = ("cin g2", 60)
-    CAP["xadder.xcc3" + unit] = ("ain g3", 60)
+def matching(pattern, table=MOS):
+    return [name for name in table if re.fullmatch(pattern, name)]
+
+
+def whole(*names):
+    return [(name, MOS[name].fingers) for name in names]
+
 
 # PLACEMENT
 # A transistor entry is (name, fingers) and takes that many of its fingers. ("dummy", name, fingers)
 # draws a piece of the same finger geometry with every terminal on the rail, which LVS drops.
 # Resistors and capacitors are entered by name.
-REFERENCE = ["xbias.xref"] * 6 + ["xbias.xpbias_sink"] * 3 + ["xbias.xfollower_sink"] * 20
-DAC_UNITS = ["xbias.xunit%d" % unit for unit in UNITS]
+UNITS = matching(r"xbias\.xunit\d+")
+REFERENCE = ["xbias.xref", "xbias.xpbias_sink", "xbias.xfollower_sink"]
+DAC_GROUPS = 4
+
+
+def switch_of(unit):
+    drain = MOS[unit].nets[0]
+    found = [name for name, device in MOS.items() if device.nets[2] == drain and name != unit]
+    if len(found) != 1:
+        raise ValueError("%s has %d switches" % (unit, len(found)))
+    return found[0]
 
 
 def dac_groups():
-    """Units and reference fingers spread over four groups of twelve two-finger pieces."""
+    """Units and reference fingers spread over four groups, in pieces of one unit's fingers.
+
+    Two reference pieces go with each unit, and a reference's odd fingers go to the last group.
+    """
+    piece = MOS[UNITS[0]].fingers
+    if any(MOS[unit].fingers != piece for unit in UNITS):
+        raise ValueError("the DAC units differ in fingers")
+    refs, rest = [], []
+    for name in REFERENCE:
+        refs += [name] * (MOS[name].fingers // piece)
+        rest += [(name, MOS[name].fingers % piece)] if MOS[name].fingers % piece else []
     pieces = []
-    units, refs = list(DAC_UNITS), list(REFERENCE)
+    units = list(UNITS)
     while units or refs:
         for _ in range(2):
             if refs:
@@ -115,51 +72,65 @@ def dac_groups():
         if units:
             pieces.append(units.pop(0))
     groups = {}
-    for k in range(4):
-        share = pieces[k::4]
-        entries = [("dummy", "xbias.xref", 2)] + [(name, 2) for name in share] + [("dummy", "xbias.xref", 2)]
-        if k == 3:
-            entries.insert(-1, ("xbias.xfollower_sink", 1))
-        switches = [(name.replace("xunit", "xswitch"), 1) for name in share if "xunit" in name]
+    dummy = ("dummy", REFERENCE[0], piece)
+    for k in range(DAC_GROUPS):
+        share = pieces[k::DAC_GROUPS]
+        entries = [dummy] + [(name, piece) for name in share] + (rest if k == DAC_GROUPS - 1 else []) + [dummy]
+        switches = [(switch_of(name), 1) for name in share if name in UNITS]
         groups["dac%d" % k] = ("ptap1", entries + switches)
     return groups
 
 
-def common_centroid(main, replica):
-    return ("ptap1", [("dummy", main, 1), (main, 8), (replica, 1), (main, 16), (replica, 1), (main, 8),
-                      ("dummy", main, 1)])
+def common_centroid(main, replicas):
+    pieces = [(name, 1) for name in replicas for _ in range(MOS[name].fingers)]
+    entries = [("dummy", main, 1)]
+    for part, piece in zip(centroid(MOS[main].fingers, len(pieces)), pieces + [None]):
+        entries += [(main, part)] + ([piece] if piece else [])
+    return ("ptap1", entries + [("dummy", main, 1)])
+
+
+MB2_PIECE = 20
+
+
+def trim_logic(*parts):
+    return ["xbias.xtrim%d_%s" % (bit, part) for bit in range(4) for part in parts]
+
+
+def mb2_rows():
+    """Mb2 shared by two rows in pieces of at most MB2_PIECE fingers, and Mbs at the end of the second"""
+    rows = []
+    for share in split(MOS["xcancel.xmb2"].fingers, 2):
+        rows.append([("xcancel.xmb2", part) for part in split(share, -(-share // MB2_PIECE))])
+    return ("ntap1", rows[0]), ("ntap1", rows[1] + whole("xcancel.xmbs"))
 
 
 GROUPS = dac_groups()
+GROUPS["mb2a"], GROUPS["mb2b"] = mb2_rows()
 GROUPS.update({
-    "m2": common_centroid("xcancel.xm2", "xbias.xreplica"),
-    "m2b": common_centroid("xcancel.xm2b", "xbias.xreplica_cascode"),
-    "m3": ("ptap1", [("dummy", "xbias.xfollower", 1), ("xadder.xm3", 1), ("xbias.xfollower", 1), ("xadder.xm3", 1),
-                     ("dummy", "xbias.xfollower", 1)]),
-    "inverter_n": ("ptap1", [("xmatch.xmn", 4)]),
-    "inverter_p": ("ntap1", [("xmatch.xmp", 8)]),
-    "bias_n": ("ptap1", [("xbias.xcascode_diode", 1), ("xbias.xlevel_diode", 2), ("xbias.xmirror_diode", 1),
-                         ("xbias.xmirror_out", 1)]),
-    "logic_n": ("ptap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invn", "bufn")]),
-    "logic_p": ("ntap1", [("xbias.xtrim%d_%s" % (bit, part), 1) for bit in range(4) for part in ("invp", "bufp")]),
-    "inject_n": ("ptap1", [("xinject.xmni", 1), ("xinject.xmns", 1)]),
-    "inject_p": ("ntap1", [("xinject.xmpi", 1), ("xinject.xmps", 1)]),
-    "bias_p": ("ntap1", [("xbias.xpbias", 2), ("xbias.xload_diode", 5)]
-               + [("xbias.xload_leg%d" % leg, 2) for leg in range(4)]
-             + [("xbias.xcascode_source", 1), ("xbias.xcascode_offset", 2), ("xbias.xlevel_source", 8),
-                ("xbias.xtail", 1)]),
-    "servo": ("ntap1:tail", [("xbias.xinput_sense", 2), ("xbias.xinput_ref", 2)]),
-    "mb2a": ("ntap1", [("xcancel.xmb2", 20)] * 3),
-    "mb2b": ("ntap1", [("xcancel.xmb2", 20)] * 3 + [("xcancel.xmbs", 8)]),
+    "m2": common_centroid("xcancel.xm2", matching(r"xbias\.xreplica\d*")),
+    "m2b": common_centroid("xcancel.xm2b", matching(r"xbias\.xreplica_cascode\d*")),
+    "m3": common_centroid("xadder.xm3", ["xbias.xfollower"]),
+    "inverter_n": ("ptap1", whole("xmatch.xmn")),
+    "inverter_p": ("ntap1", whole("xmatch.xmp")),
+    "bias_n": ("ptap1", whole("xbias.xcascode_diode", "xbias.xlevel_diode", "xbias.xmirror_diode",
+                              "xbias.xmirror_out")),
+    "logic_n": ("ptap1", whole(*trim_logic("invn", "bufn"))),
+    "logic_p": ("ntap1", whole(*trim_logic("invp", "bufp"))),
+    "inject_n": ("ptap1", whole("xinject.xmni", "xinject.xmns")),
+    "inject_p": ("ntap1", whole("xinject.xmpi", "xinject.xmps")),
+    "bias_p": ("ntap1", whole("xbias.xpbias", "xbias.xload_diode", *matching(r"xbias\.xload_leg\d+"),
+                              "xbias.xcascode_source", "xbias.xcascode_offset", "xbias.xlevel_source",
+                              "xbias.xtail")),
+    "servo": ("ntap1:tail", whole("xbias.xinput_sense", "xbias.xinput_ref")),
     "res0": (None, ["xbias.xcascode_resistor", "xbias.xlevel_resistor", "xbias.xcascode_filter"]),
     "res1": (None, ["xcancel.xrfb", "xcancel.xrfs"]),
     "sense": (None, ["xbias.xsense_resistor"]),
     "rb2": (None, ["xcancel.xrb2a", "xcancel.xrb2b"]),
     "rb3": (None, ["xadder.xrb3a", "xadder.xrb3b"]),
     "feedback": (None, ["xmatch.xrf", "xmatch.xcf"]),
-    "cc2": (None, ["xcancel.xcc2" + unit for unit in "abcd"]),
-    "cc3": (None, ["xadder.xcc3" + unit for unit in "abcd"]),
-    "comp": (None, ["xcancel.xcomp0", "xcancel.xcomp1", "xcancel.xcomp2", "xcancel.xcomp3"]),
+    "cc2": (None, matching(r"xcancel\.xcc2\w", PASSIVES)),
+    "cc3": (None, matching(r"xadder\.xcc3\w", PASSIVES)),
+    "comp": (None, matching(r"xcancel\.xcomp\d+", PASSIVES)),
     "caps": (None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
                     "xbias.xsense_cap"]),
 })
@@ -219,10 +190,11 @@ TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "vdd"
     "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
     "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "en_b",
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0_on", "trim1_on", "trim2_on", "trim3_on",
-] + ["unit%d" % unit for unit in UNITS]
+] + [MOS[unit].nets[0] for unit in UNITS]
 
 
 FINGERS = {}
+PLACED = []
 
 
 def items_of(canvas, row_name, tie, entries):
@@ -240,24 +212,27 @@ def items_of(canvas, row_name, tie, entries):
     add_tie()
     since = 0
     for entry in entries:
-        if isinstance(entry, str) and entry in RES:
-            kind, ends, width, length = RES[entry]
-            drawn.append(resistor(canvas, name(), kind, width, length, ends.split()))
-            continue
         if isinstance(entry, str):
-            nets, side = CAP[entry]
-            lead = row_name not in FIELDS or entry == entries[-1]
-            drawn.append(mim(canvas, name(), side, nets.split(), lead=lead))
+            device = PASSIVES[entry]
+            PLACED.append(entry)
+            if device.kind == "cmim":
+                if device.width != device.length:
+                    raise ValueError("%s is not square" % entry)
+                lead = row_name not in FIELDS or entry == entries[-1]
+                drawn.append(mim(canvas, name(), device.width, device.nets, lead=lead))
+            else:
+                drawn.append(resistor(canvas, name(), device.kind, device.width, device.length, device.nets))
             continue
         if entry[0] == "dummy":
-            kind, _, body, finger, length, _ = MOS[entry[1]]
-            nets, fingers = [body] * 3, entry[2]
+            device = MOS[entry[1]]
+            nets, fingers = [device.body] * 3, entry[2]
         else:
-            kind, nets, body, finger, length, _ = MOS[entry[0]]
-            nets, fingers = nets.split(), entry[1]
+            device = MOS[entry[0]]
+            nets, fingers = device.nets, entry[1]
             FINGERS[entry[0]] = FINGERS.get(entry[0], 0) + fingers
         gate_stubs = GATE_STUBS.get(entry[0]) if entry[0] != "dummy" else None
-        item = mos(canvas, name(), kind, finger, length, fingers, nets, body=body, gate_stubs=gate_stubs)
+        item = mos(canvas, name(), device.kind, device.width, device.length, fingers, nets, body=device.body,
+                   gate_stubs=gate_stubs)
         if since and since + item.bbox.width() > TAP_PITCH:
             add_tie()
             since = 0
@@ -287,9 +262,12 @@ def draw(canvas):
             shift = widest - row.width
             row.x = [(item, x + shift) for item, x in row.x]
             row.width = widest
-    for device, (_, _, _, _, _, fingers) in MOS.items():
-        if FINGERS.get(device) != fingers:
-            raise ValueError("%s has %s of %d fingers drawn" % (device, FINGERS.get(device), fingers))
+    for name, device in MOS.items():
+        if FINGERS.get(name) != device.fingers:
+            raise ValueError("%s has %s of %d fingers drawn" % (name, FINGERS.get(name), device.fingers))
+    for name in PASSIVES:
+        if PLACED.count(name) != 1:
+            raise ValueError("%s is drawn %d times" % (name, PLACED.count(name)))
     plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE, trunk_space=TRUNK_SPACE)
     plan.place(rows, PORTS, TRUNK_ORDER)
     for row in rows:
@@ -302,7 +280,8 @@ def draw(canvas):
     # The DAC units of one group are interchangeable to LVS, so their drains are named here for the
     # headroom bench's probes.
     for unit in UNITS:
-        canvas.name(core, "M3", "xbias_unit%d" % unit, *plan.stubs["unit%d" % unit])
+        drain = MOS[unit].nets[0]
+        canvas.name(core, "M3", "%s_%s" % (unit.split(".")[0], drain), *plan.stubs[drain])
     return core, plan
 
 
@@ -352,8 +331,7 @@ def top(canvas, core, plan):
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "gds")
+    folder = os.path.join(ROOT, "build", "gds")
     os.makedirs(folder, exist_ok=True)
 
     canvas = Canvas()

@@ -1,0 +1,4 @@
+* missing_subcircuit
+.subckt core vdd vss in out
+xamp in out vdd vss amp_fast
+.ends core
