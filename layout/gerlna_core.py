@@ -84,6 +84,10 @@ def dac_groups():
 def common_centroid(main, replicas):
     pieces = [(name, 1) for name in replicas for _ in range(MOS[name].fingers)]
     entries = [("dummy", main, 1)]
+    if len(pieces) >= MOS[main].fingers:
+        # a pair of like size: the main device's halves at both ends, the replica between them
+        first, second = split(MOS[main].fingers, 2)
+        return ("ptap1", entries + [(main, first)] + pieces + [(main, second), ("dummy", main, 1)])
     for part, piece in zip(centroid(MOS[main].fingers, len(pieces)), pieces + [None]):
         entries += [(main, part)] + ([piece] if piece else [])
     return ("ptap1", entries + [("dummy", main, 1)])
