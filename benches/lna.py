@@ -1,6 +1,7 @@
 import os
 
 from gerlna.bench import BAND, Amplifier, corner_from_environment, print_figures, search_reading
+from gerlna.measure import figure_of_merit
 
 reading = search_reading()
 
@@ -15,6 +16,7 @@ with Amplifier("gerlna production trim, then gain, noise figure and input match"
     _, noise_figure = amplifier.noise_figure(*BAND)
     _, noise_figure_1mhz = amplifier.noise_figure(1e6, 1e6, 1, "lin")
     _, noise_figure_30mhz = amplifier.noise_figure(30e6, 30e6, 1, "lin")
+    supply_current = amplifier.supply_current_ma()
 
 print_figures({
     "code": result.code,
@@ -26,4 +28,6 @@ print_figures({
     "nf_30mhz_db": noise_figure_30mhz[0],
     "nf_1mhz_db": noise_figure_1mhz[0],
     "s11_max_db": s11.max(),
+    "idd_ma": supply_current,
+    "fom_per_mw": figure_of_merit(gain, noise_figure, supply_current, corner["vdd"], BAND),
 })

@@ -35,6 +35,34 @@ cblk inx in 1n
 """
 
 
+# A copy of Mbs beside the core reads the servo's share of the current into out through the pins. Its gate
+# is buffered from vbs, which Mbs's gate sees through rfs with no DC current, so the copy does not load the
+# servo's output, and its drain is held at the DC of out. The copy has a mismatch draw of its own, so on a
+# mismatch sample it differs from Mbs by that draw.
+SERVO_COPY = """* SERVO SHARE COPY
+eservo_gate servo_gate 0 vbs 0 1
+xservo_copy servo_drain servo_gate vdd vdd sg13_lv_pmos {parameters}
+vservo_sense servo_drain servo_hold 0
+eservo_drain servo_hold 0 out 0 1
+"""
+
+
+def servo_copy(path=ROOT / "netlist/lna_cancel.spice"):
+    """Bench lines of a copy of Mbs, sized from the instance xmbs in the cancelling stage's schematic."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.findall(r"^\s*xmbs\s+(.*)$", text, re.I | re.M)
+    if len(found) != 1:
+        raise SimulationError(f"{path} holds {len(found)} instances named xmbs, not one")
+    words = found[0].split("$")[0].split()
+    parameters = [word for word in words[5:] if "=" in word]
+    if len(words) < 6 or words[4].lower() != "sg13_lv_pmos" or len(parameters) != len(words) - 5:
+        raise SimulationError(f"xmbs in {path} is not an sg13_lv_pmos with four nodes and named parameters")
+    named = {word.split("=", 1)[0].lower() for word in parameters}
+    if not {"w", "l", "ng"} <= named or "m" in named:
+        raise SimulationError(f"xmbs in {path} must give w, l and ng, and no m")
+    return SERVO_COPY.format(parameters=" ".join(parameters))
+
+
 def cells():
     """The core: the sign-off tool's netlist when it runs the bench, else the project's schematics.
 
@@ -198,6 +226,19 @@ class Amplifier(_SessionBench):
         finally:
             self.cancel_input(grounded=False)
         return 20 * math.log10(abs(reference) / abs(trimmed))
+
+    def servo_share_ma(self, code):
+        """Current of the bench's copy of Mbs at the operating point of one code, in mA."""
+        self.set_code(code)
+        self.session.command("op")
+        return float(np.real(self.session.vector("vservo_sense#branch"))[0]) * 1e3
+
+    # Read at the operating point, because it met the average over a 20 us transient within 0.001% on the
+    # extraction and the schematic at tt, where the transient costs 14 s of CPU on the extraction.
+    def supply_current_ma(self):
+        """Supply current from vdd at the operating point, in mA."""
+        self.session.command("op")
+        return -float(np.real(self.session.vector("vdd#branch"))[0]) * 1e3
 
     def code_response(self, code):
         """Output over the test generator at one code by AC at 30 MHz, the phasor that a capture gives."""

@@ -157,6 +157,31 @@ def s11_from_ac(v_in, i_in, reference=400.0):
     return s11_db(voltage / current, reference)
 
 
+# FIGURE OF MERIT
+
+def figure_of_merit(gain_db, noise_figure_db, supply_current_ma, supply_voltage, band):
+    """S21 (BW/fc) / (F Pdc) per mW, from the least gain and the worst noise figure over the band.
+
+    Equation (10) of Design of a Wideband LNA for Human Body Communication (section IV), with S21 the linear
+    voltage gain, F the noise factor, fc the band's centre and Pdc in mW.
+    """
+    noise_figure = worst(noise_figure_db, "max")
+    if noise_figure < 0:
+        raise ValueError(f"a noise figure of {noise_figure} dB is below 0 dB")
+    try:
+        start, stop = (_positive(edge, "a band edge") for edge in band)
+    except TypeError:
+        raise ValueError(f"the band must be two frequencies, not {band!r}") from None
+    if not stop > start:
+        raise ValueError(f"the band {start:g} to {stop:g} Hz is empty")
+    power = _positive(supply_current_ma, "the supply current") * _positive(supply_voltage, "the supply voltage")
+
+    gain = 10 ** (worst(gain_db, "min") / 20)
+    factor = 10 ** (noise_figure / 10)
+    relative_bandwidth = (stop - start) / ((start + stop) / 2)
+    return gain * relative_bandwidth / (factor * power)
+
+
 # SETTLING
 
 def settling_time(time, signal, tolerance=0.01, final=None, start=0.0, hold=0.0):

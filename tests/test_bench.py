@@ -1,8 +1,13 @@
+import re
+
 import numpy as np
 import pytest
 
 from gerlna import trim
-from gerlna.bench import TONE, Amplifier, code_levels
+from gerlna.bench import MACRO, ROOT, TONE, Amplifier, code_levels, servo_copy
+from gerlna.ngspice import SimulationError
+
+CASES = ROOT / "tests/cases/servo"
 
 NODES = ("v(out)", "v(y)", "v(in)", "v(xcore.vbn2)", "v(xcore.vcas)", "v(xcore.vbp2)", "v(xcore.vg3)")
 
@@ -10,7 +15,8 @@ NODES = ("v(out)", "v(y)", "v(in)", "v(xcore.vbn2)", "v(xcore.vcas)", "v(xcore.v
 @pytest.fixture(scope="module")
 def amplifier(tmp_path_factory):
     corner = {"process": "tt", "vdd": 1.2, "temp": 27.0, "res": "typ", "cap": "typ", "seed": 7}
-    with Amplifier("gerlna repeatability of a trim step", corner, folder=tmp_path_factory.mktemp("amplifier")) as bench:
+    with Amplifier("gerlna repeatability of a trim step", corner, folder=tmp_path_factory.mktemp("amplifier"),
+                   body=MACRO + servo_copy()) as bench:
         yield bench
 
 
@@ -68,3 +74,39 @@ def test_unknown_reading_is_refused(amplifier):
         amplifier.trim("scope")
     with pytest.raises(ValueError):
         amplifier.code_response(16)
+
+
+# SERVO SHARE AND SUPPLY CURRENT
+
+def test_servo_copy_takes_the_size_of_xmbs():
+    lines = servo_copy(CASES / "continued.spice")
+    assert "sg13_lv_pmos w=36u l=0.7u ng=6\n" in lines
+    assert "servo share" not in lines
+
+
+@pytest.mark.parametrize("case", ["missing", "twice", "nmos", "multiplied", "unsized"])
+def test_servo_copy_refuses_a_garbled_device(case):
+    with pytest.raises(SimulationError):
+        servo_copy(CASES / f"{case}.spice")
+
+
+# The copy has a mismatch draw of its own, so it meets the device within a few percent on this sample
+def test_servo_share_follows_the_device(amplifier):
+    shares = {}
+    for code in (0, 15):
+        copy = amplifier.servo_share_ma(code)
+        printed = " ".join(amplifier.session.command("print @n.xcore.xcancel.xmbs.nsg13_lv_pmos[ids]"))
+        device = abs(float(re.search(r"=\s*(\S+)", printed)[1])) * 1e3
+        assert copy > 0
+        assert abs(copy / device - 1) < 0.1
+        shares[code] = copy
+    assert shares[0] != pytest.approx(shares[15], rel=0.05)
+
+
+def test_supply_current_is_the_average_of_a_settled_transient(amplifier):
+    amplifier.set_code(8)
+    current = amplifier.supply_current_ma()
+    amplifier.session.tran(10e-9, 20e-6)
+    average = -amplifier.session.measure("tran idd_average avg i(vdd) from=10u to=20u") * 1e3
+    assert 1 < current < 20
+    assert current == pytest.approx(average, rel=0.005)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.constants import Boltzmann
 
-from gerlna.measure import (gain_db, gain_db_transient, in_phase, noise_figure_db, phasor, s11_db, s11_from_ac,
-                            settling_time, worst)
+from gerlna.measure import (figure_of_merit, gain_db, gain_db_transient, in_phase, noise_figure_db, phasor, s11_db,
+                            s11_from_ac, settling_time, worst)
 
 FREQUENCY = 30e6
 PERIOD = 1 / FREQUENCY
@@ -223,6 +223,44 @@ def test_settling_refuses_what_it_cannot_judge(case):
         arguments["hold"] = 6e-6
     with pytest.raises(ValueError):
         settling_time(time, signal, **arguments)
+
+
+# FIGURE OF MERIT
+# A gain of 10 (20 dB), a noise factor of 2 (3.0103 dB) and 6 mW over 10 to 100 MHz give 10 (90/55) / (2 * 6)
+
+BAND = (10e6, 100e6)
+TEN_LOG_TWO = 10 * math.log10(2)
+
+
+def test_figure_of_merit_of_a_known_amplifier():
+    assert figure_of_merit([20.0], [TEN_LOG_TWO], 5.0, 1.2, BAND) == pytest.approx(10 * 90 / 55 / 12, rel=1e-9)
+    assert figure_of_merit([26.0], [0.0], 2.5, 1.2, (20e6, 60e6)) == pytest.approx(10 ** 1.3 * 1.0 / 3.0, rel=1e-9)
+
+
+def test_figure_of_merit_takes_the_least_gain_and_the_worst_noise_in_both_orders():
+    expected = 10 * 90 / 55 / 12
+    for gain in ([20.0, 26.0], [26.0, 20.0]):
+        for noise in ([TEN_LOG_TWO, 1.0], [1.0, TEN_LOG_TWO]):
+            assert figure_of_merit(gain, noise, 5.0, 1.2, BAND) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, noise, current, voltage, band", [
+    ([], [1.0], 5.0, 1.2, BAND),
+    ([20.0, np.nan], [1.0], 5.0, 1.2, BAND),
+    ([20.0], [], 5.0, 1.2, BAND),
+    ([20.0], [-0.5], 5.0, 1.2, BAND),
+    ([20.0], [1.0, np.inf], 5.0, 1.2, BAND),
+    ([20.0], [1.0], 0.0, 1.2, BAND),
+    ([20.0], [1.0], -5.0, 1.2, BAND),
+    ([20.0], [1.0], np.nan, 1.2, BAND),
+    ([20.0], [1.0], 5.0, 0.0, BAND),
+    ([20.0], [1.0], 5.0, 1.2, (100e6, 10e6)),
+    ([20.0], [1.0], 5.0, 1.2, (10e6,)),
+    ([20.0], [1.0], 5.0, 1.2, None),
+])
+def test_figure_of_merit_refuses_garbled_input(gain, noise, current, voltage, band):
+    with pytest.raises(ValueError):
+        figure_of_merit(gain, noise, current, voltage, band)
 
 
 # WORST CASE

@@ -1,0 +1,5 @@
+* lna_cancel with the servo device given twice
+.subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
+xmbs out gbs vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+xmbs out gbs vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+.ends lna_cancel
