@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the
-requirements and the plan. They worked cases by hand with the kit's figures and
-simulated nothing. Each case below that held against the plan was fixed in the
+The plan was reviewed before each of three stages of design work, by reviewers who
+had no part in it. They worked cases by hand with the kit's figures and simulated
+nothing. Each case below that held against the plan was fixed in the
 plan or in the circuit, and no limit was eased. The last column names the row,
 bench or test that now covers it. Rows are the locked rows of
 ``signoff/gerlna.limits.toml``; benches are under ``benches/``.
@@ -174,7 +174,8 @@ limit was eased.
    * - 12
      - Once the core has its layout key, a fault that patches only a schematic moves no row.
      - high
-     - A circuit fault patches the schematic and the layout script alike, and its entry rebuilds the GDS.
+     - A circuit fault patches the netlist alone. The layout script reads every device's size from the
+       netlists, so the fault's entry rebuilds the GDS with the slip drawn in.
      - The faults check on ``tests/faults/rf_in_rhigh.patch`` (``s11`` row) and
        ``tests/faults/cc2_units_small.patch`` (``nf`` row).
    * - 13
@@ -216,3 +217,54 @@ limit was eased.
        above is the failed trial of the lowest clear bit), so no capture is added.
      - ``cancellation`` row over its 80 samples; ``tests/test_trim.py`` with the null just above and just
        below a code.
+
+Review of the half-current revision
+-----------------------------------
+
+The signed-off design (commit 7ce82cb) was measured again, and one reviewer with the specification, the plan of
+the revision and the landed design worked its cases by hand. The last column names what now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - An M2 of about 480 um at gm/Id 17 adds 0.65 to 1.1 pF at X through Cc2. At the slow corners S11 falls
+       to -8.0 to -7.0 dB and the pole of Rs with C_X costs 0.4 to 0.7 dB of gain at 100 MHz.
+     - high
+     - M2 stays at L = 0.2 um, because the halo gives no more current per width at 0.13 um. The inverter is
+       a quarter wider (0.28 mA at tt), which lowers Rin at the slow corners. See the design notes on the
+       half-current output stage.
+     - ``s11`` and ``gain`` rows on the extraction; C_X from the ``model`` bench's block figures before and
+       after, in the design notes.
+   * - 19
+     - A 30 uA M2 replica at gm/Id 17 puts the spread of gm2/gm3 near 4.4% against the trim budget's 3.5%.
+     - medium
+     - The M2 replica takes eight fingers of M2 at 1:12 (150 uA at code 8) and the follower replica is a
+       whole copy of M3 (1:1). The supply row is set from the sum: at most 2.8 mA.
+     - ``bias_match`` row; ``supply_budget`` row at tt.
+   * - 20
+     - A supply current of 2.0 mA, or a figure of merit of 4.0, lies below M2's own budget.
+     - medium
+     - Both are dropped as out of reach for this architecture. The figure of merit is a stretch row of at
+       least 2.4 per mW at tt.
+     - ``fom`` stretch row at tt.
+   * - 21
+     - With I(M2) halved, the servo share at code 0 falls to about 0.045 mA at tt, near two sigma of the
+       replica mismatch, so some samples run the servo to its limit where the search takes its reference.
+     - medium
+     - Mb2 carries 0.6 of I(M2) instead of 0.83, and the DAC law is I0 (8 + code)/16, so code 0 keeps half of
+       I0 in M2. The servo share at code 0 is then about 0.33 mA at every corner.
+     - ``servo_share`` row (code 0, 20 samples at each corner, from a copy of Mbs at its gate and drain
+       voltages); the ``cancel`` bench prints the share at codes 0 and 15; ``cancellation`` and
+       ``held_cancellation`` rows over their 80 samples.
+
+Not checked by the reviewer, and covered here: recovery from code 0 to code 15 within the 20 us wait (the
+``function`` rows), servo settling and start-up with the smaller currents (``startup`` and ``servo_stability``
+rows), the held-code rejection (``held_cancellation`` row), the area (``core_area`` stretch row) and supply
+rejection (``supply_rejection`` stretch row).
