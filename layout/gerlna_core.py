@@ -144,12 +144,12 @@ GROUPS.update({
 # the upper rows: M2 under its Cc2 units, then the inverter and Rf between the X and Y halves, then
 # M3 under its Cc3 units, and the rows on out last, next to the port.
 ROWS = [
-    ["dac0", "logic_n", "logic_p"],
-    ["dac1", "bias_n"],
-    ["dac2", "servo"],
-    ["dac3", "bias_p"],
-    ["res0"],
-    ["res1"],
+    ["dac0"],
+    ["dac1"],
+    ["dac2"],
+    ["dac3"],
+    ["res0", "logic_n", "logic_p", "servo"],
+    ["res1", "bias_n", "bias_p"],
     ["caps"],
     ["comp"],
     ["rb2", "m2"],
