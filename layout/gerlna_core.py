@@ -140,30 +140,39 @@ GROUPS.update({
 })
 
 # Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
-# tail well and its buried layer clear of the NMOS and of the wells on vdd. The signal path takes
-# the upper rows: M2 under its Cc2 units, then the inverter and Rf between the X and Y halves, then
-# M3 under its Cc3 units, and the rows on out last, next to the port.
+# tail well and its buried layer clear of the NMOS and of the wells on vdd. The bias rows lie beneath
+# the plates of the servo compensation and of the filter capacitors, whose bottom plates are all on
+# vdd or vss. The signal path takes the upper rows: M2 under its Cc2 units, then the inverter and Rf
+# between the X and Y halves, then M3 under its Cc3 units, and the rows on out last, next to the port.
 ROWS = [
+    ["comp"],
     ["dac0"],
     ["dac1"],
     ["dac2"],
     ["dac3"],
-    ["res0", "logic_n", "logic_p", "servo"],
     ["res1", "bias_n", "bias_p"],
     ["caps"],
-    ["comp"],
+    ["res0", "logic_n", "logic_p", "servo"],
     ["rb2", "m2"],
     ["cc2"],
     ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback"],
     ["rb3", "m3", "m2b"],
     ["cc3"],
-    ["mb2a", "sense"],
-    ["mb2b"],
+    ["mb2a", "sense", "mb2b"],
 ]
 GROUP_GAP = 6000
 
 # Rows pushed to the right end, next to the trunks, so that their signal tracks stay short
-RIGHT = ["rb2_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback", "rb3_m3_m2b", "mb2a_sense", "mb2b"]
+RIGHT = ["rb2_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback", "rb3_m3_m2b", "mb2a_sense_mb2b"]
+
+# Bias rows whose channels run Metal4 tracks over the Metal2 ones. The signal rows keep one layer, so
+# no bias track lies over a signal track, and the channels above the g2 and g3 buses stay clear of Metal4.
+STACKED = ["dac0", "dac1", "dac2", "dac3", "res0_logic_n_logic_p_servo", "res1_bias_n_bias_p", "caps", "comp"]
+
+# Capacitor rows with device rows beneath their plates. The devices and their channels use Metal4 at
+# most, and no capacitor pad lies under another capacitor's plate.
+OVER = ["comp", "caps"]
+UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_logic_p_servo"]
 
 # PRIVATE NETS
 # g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
@@ -272,7 +281,8 @@ def draw(canvas):
     for name in PASSIVES:
         if PLACED.count(name) != 1:
             raise ValueError("%s is drawn %d times" % (name, PLACED.count(name)))
-    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE, trunk_space=TRUNK_SPACE)
+    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE, trunk_space=TRUNK_SPACE,
+                stacked=STACKED, over=OVER, under=UNDER)
     plan.place(rows, PORTS, TRUNK_ORDER)
     for row in rows:
         if row.name in FIELDS:

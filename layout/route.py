@@ -33,7 +33,8 @@ class Row:
 
 
 class Plan:
-    def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=(), trunk_space=None):
+    def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=(), trunk_space=None,
+                 stacked=(), over=(), under=()):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
@@ -41,7 +42,11 @@ class Plan:
         self.track_space = track_space
         self.private = set(private)
         self.trunk_space = trunk_space or {}
-        self.tracks = {}    # net: bottom and top of its track in each channel
+        self.stacked = set(stacked)     # rows whose channel holds Metal4 tracks over the Metal2 ones
+        self.over = set(over)           # capacitor rows whose plates reach over the rows after them
+        self.under = set(under)         # rows that may lie under those plates
+        self.ceiling = 0                # top of the plates laid so far
+        self.tracks = {}    # net: bottom, top and metal of its track in each channel
         self.stubs = {}     # net: its first Metal3 stub, where an inner net is named
         self.trunks = {}
         self.pins = {net: [] for net in private}    # placed pins of the nets wired apart
@@ -52,6 +57,9 @@ class Plan:
 
     def ts(self, net):
         return self.track_space.get(net, TRACK_SPACE)
+
+    def wide(self, net):
+        return net in self.track_space or net in self.trunk_space
 
     def place(self, rows, ports, order):
         """Stack the rows from the bottom, then run a Metal3 trunk for every net in two channels or on a port."""
@@ -66,15 +74,42 @@ class Plan:
         if missing:
             raise ValueError("no trunk place for %s" % missing)
 
+        # TRUNK COLUMNS
+        # Nets whose rows don't overlap share a column, one above the other. A port runs to the top, and
+        # the signal nets, which have wide spacing, keep columns of their own.
+        first, last = {}, {}
+        for index, row in enumerate(rows):
+            for net in row.nets():
+                first.setdefault(net, index)
+                last[net] = index
+        for net in ports:
+            first.setdefault(net, len(rows))
+            last[net] = len(rows)
+        columns = []
+        for net in self.global_nets:
+            free = None
+            if not self.wide(net):
+                for column in columns:
+                    if all(not self.wide(other) and (last[other] < first[net] or last[net] < first[other])
+                           for other in column):
+                        free = column
+                        break
+            if free is None:
+                columns.append([net])
+            else:
+                free.append(net)
+
         x = max(row.width for row in rows) + 3000
         previous = None
-        for net in self.global_nets:
-            width = self.trunk_width.get(net, 400)
+        for column in columns:
+            width = max(self.trunk_width.get(net, 400) for net in column)
+            space = max(self.trunk_space.get(net, TRUNK_SPACE) for net in column)
             if previous:
-                x += max(self.trunk_space.get(previous, TRUNK_SPACE), self.trunk_space.get(net, TRUNK_SPACE))
-            self.trunks[net] = [x, x + width]
+                x += max(previous, space)
+            for net in column:
+                self.trunks[net] = [x, x + self.trunk_width.get(net, 400)]
             x += width
-            previous = net
+            previous = space
 
         y = 0
         for row in rows:
@@ -83,18 +118,20 @@ class Plan:
 
         for net in self.global_nets:
             x0, x1 = self.trunks[net]
-            ys = [y for track in self.tracks.get(net, []) for y in track]
+            ys = [y for t0, t1, _ in self.tracks.get(net, []) for y in (t0, t1)]
             y0 = min(ys) if ys else self.top - 4000
             y1 = self.top if net in ports else max(ys)
             self.canvas.box(self.cell, "M3", x0, y0, x1, y1)
-            for t0, t1 in self.tracks.get(net, []):
-                self.canvas.via(self.cell, "M2", "M3", x0, t0, x1, t1)
+            for t0, t1, metal in self.tracks.get(net, []):
+                self.canvas.via(self.cell, *sorted((metal, "M3")), x0, t0, x1, t1)
         for net in ports:
             x0, x1 = self.trunks[net]
             self.canvas.label(self.cell, "M3", net, x0, self.top - 2000, x1, self.top)
 
     def row(self, row, y):
         canvas, cell = self.canvas, self.cell
+        if row.name not in self.under:
+            y = max(y, self.ceiling + ROW_MARGIN)
         nets = [net for net in row.nets() if net not in self.private]
         # tracks from the top of the channel down, busiest nets nearest the row
         weight = {net: 0 for net in nets}
@@ -103,23 +140,33 @@ class Plan:
                 if pin[0] in weight:
                     weight[pin[0]] += 1
         nets.sort(key=lambda net: -weight[net])
-        height = sum(self.tw(net) + self.ts(net) for net in nets)
-        base = y + height + ROW_MARGIN
-        track = {}
-        t = base - ROW_MARGIN
+
+        # TRACKS
+        # In a stacked channel each net goes to the shallower of the Metal2 and Metal4 stacks. The
+        # stubs stay on Metal3, which crosses both without contact.
+        metals = ["M2", "M4"] if row.name in self.stacked else ["M2"]
+        depth = {metal: 0 for metal in metals}
+        offset = {}
         for net in nets:
-            t -= self.ts(net) // 2
-            track[net] = (t - self.tw(net), t)
-            t -= self.tw(net) + self.ts(net) // 2
+            metal = min(metals, key=lambda m: depth[m])
+            offset[net] = (metal, depth[metal])
+            depth[metal] += self.tw(net) + self.ts(net)
+        base = y + max(depth.values()) + ROW_MARGIN
+        track = {}
+        for net, (metal, down) in offset.items():
+            t = base - ROW_MARGIN - down - self.ts(net) // 2
+            track[net] = (t - self.tw(net), t, metal)
 
         spans = {net: [] for net in nets}
         wells = []
+        lows = []
         top = base
         for item, dx in row.x:
             dy = base - item.bbox.bottom
             if item.centred:
                 dy += (item.centred - item.bbox.height()) // 2 // GRID * GRID
             cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(dx, dy)))
+            lows.append((item, dy))
             top = max(top, dy + item.bbox.top)
             if item.well:
                 wells.append((item.well[0], item.well[1].moved(dx, dy)))
@@ -129,22 +176,22 @@ class Plan:
                 if net in self.private:
                     self.pins[net].append((metal, pin, sx0, sx1))
                     continue
-                t0, t1 = track[net]
+                t0, t1, layer = track[net]
                 canvas.box(cell, "M3", sx0, t0, sx1, pin.top)
                 self.stubs.setdefault(net, (sx0, t0, sx1, pin.top))
                 if metal == "M2":
                     canvas.via(cell, "M2", "M3", sx0, pin.bottom, sx1, pin.top)
-                canvas.via(cell, "M2", "M3", sx0, t0, sx1, t1)
+                canvas.via(cell, *sorted((layer, "M3")), sx0, t0, sx1, t1)
                 spans[net] += [sx0, sx1]
 
         self.spans[row.name] = (base, top)
         for net in nets:
-            t0, t1 = track[net]
+            t0, t1, layer = track[net]
             x0, x1 = min(spans[net]), max(spans[net])
             if net in self.trunks:
                 x1 = max(x1, self.trunks[net][1])
-            canvas.box(cell, "M2", x0, t0, x1, t1)
-            self.tracks.setdefault(net, []).append((t0, t1))
+            canvas.box(cell, layer, x0, t0, x1, t1)
+            self.tracks.setdefault(net, []).append((t0, t1, layer))
 
         # WELLS
         wells.sort(key=lambda w: w[1].left)
@@ -156,4 +203,8 @@ class Plan:
                 merged.append((net, box))
         for net, box in merged:
             canvas.box(cell, "NWell", box.left, box.bottom, box.right, box.top)
+        if row.name in self.over:
+            # Only Metal5 and TopMetal1 stand above the capacitors' pads, so the next row starts there
+            self.ceiling = max(self.ceiling, top)
+            top = max(dy + pin.top for item, dy in lows for _, _, pin, _, _ in item.pins)
         return top + ROW_MARGIN
