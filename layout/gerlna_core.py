@@ -140,10 +140,10 @@ GROUPS.update({
 })
 
 # Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
-# tail well and its buried layer clear of the NMOS and of the wells on vdd. The bias rows lie beneath
-# the plates of the servo compensation and of the filter capacitors, whose bottom plates are all on
-# vdd or vss. The signal path takes the upper rows: M2 under its Cc2 units, then the inverter and Rf
-# between the X and Y halves, then M3 under its Cc3 units, and the rows on out last, next to the port.
+# tail well and its buried layer clear of the NMOS and of the wells on vdd. The bias rows and the Mb2
+# row lie beneath the plates of the servo compensation and of the filter capacitors, whose bottom
+# plates are all on vdd or vss. The signal path takes the upper rows: M2 under its Cc2 units, then the
+# inverter and Rf between the X and Y halves, then M3 under its Cc3 units.
 ROWS = [
     ["comp"],
     ["dac0"],
@@ -153,12 +153,12 @@ ROWS = [
     ["res1", "bias_n", "bias_p"],
     ["caps"],
     ["res0", "logic_n", "logic_p", "servo"],
+    ["mb2a", "sense", "mb2b"],
     ["rb2", "m2"],
     ["cc2"],
     ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback"],
     ["rb3", "m3", "m2b"],
     ["cc3"],
-    ["mb2a", "sense", "mb2b"],
 ]
 GROUP_GAP = 6000
 
@@ -172,7 +172,7 @@ STACKED = ["dac0", "dac1", "dac2", "dac3", "res0_logic_n_logic_p_servo", "res1_b
 # Capacitor rows with device rows beneath their plates. The devices and their channels use Metal4 at
 # most, and no capacitor pad lies under another capacitor's plate.
 OVER = ["comp", "caps"]
-UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_logic_p_servo"]
+UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_logic_p_servo", "mb2a_sense_mb2b"]
 
 # PRIVATE NETS
 # g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
