@@ -4,6 +4,7 @@ from .draw import GRID
 
 TRACK_SPACE = 400
 TRUNK_SPACE = 600
+INNER_TRUNK_SPACE = 400     # between two columns of quiet nets, above the 0.24 um of wide Metal3
 ROW_MARGIN = 800     # between a row's lowest shape and its channel
 WELL_MERGE = 3000    # wells of one net closer than this are drawn as one
 
@@ -103,7 +104,8 @@ class Plan:
         previous = None
         for column in columns:
             width = max(self.trunk_width.get(net, 400) for net in column)
-            space = max(self.trunk_space.get(net, TRUNK_SPACE) for net in column)
+            quiet = not any(self.wide(net) for net in column)
+            space = max(self.trunk_space.get(net, INNER_TRUNK_SPACE if quiet else TRUNK_SPACE) for net in column)
             if previous:
                 x += max(previous, space)
             for net in column:
