@@ -326,3 +326,83 @@ other was still loading (``FileNotFoundError``). On a clean clone the layout scr
 of 3 at once. It now gives the kit's library a temporary folder of its own for the load and removes it
 after; 36 runs of 4 at once all passed, and the GDS is unchanged (KLayout's layout compare against the
 build of c7ec12e).
+
+Floorplan of the half-current core
+----------------------------------
+
+After the half-current resize the drawn core was 359.5 um by 492.1 um (0.177 mm2, commit 0155eb7). The
+width was set by the DAC rows, which carried the bias, logic and servo groups beside them, and the height
+by four MIM rows and fifteen device rows with their channels. We reduced it in four steps without changing
+a device size. From 47f5433 on, each area is the ``gerlna_core.area_um2`` figure of ``signoff run
+signoff/gerlna_core.toml``, which ended SIGNOFF PASS with the cc2_on_in fault caught, and ``signoff run
+signoff/gerlna_top.toml`` passed at the same commit. The area at 0155eb7 is the bounding box that
+``make gds`` drew.
+
++---------+--------------------------------------------------------------+----------------+------------+
+| Commit  | Change                                                       | Size (um)      | Area (um2) |
++=========+==============================================================+================+============+
+| 0155eb7 | Before                                                       | 359.5 x 492.1  | 176,896    |
++---------+--------------------------------------------------------------+----------------+------------+
+| 47f5433 | Bias, logic and servo groups moved into the resistor rows,   | 300.6 x 499.1  | 150,029    |
+|         | so no device row is wider than a MIM row                     |                |            |
++---------+--------------------------------------------------------------+----------------+------------+
+| 44ad0d9 | Metal4 tracks over the Metal2 ones in the bias channels,     | 296.6 x 353.5  | 104,836    |
+|         | shared trunk columns, Mb2 and the sense resistor in one row, |                |            |
+|         | bias rows beneath the servo compensation and filter plates   |                |            |
++---------+--------------------------------------------------------------+----------------+------------+
+| cdd9518 | Mb2 row beneath the filter capacitors                        | 294.6 x 336.7  | 99,204     |
++---------+--------------------------------------------------------------+----------------+------------+
+| 86165a7 | Trunk columns of bias nets at 0.4 um spacing                 | 290.2 x 336.7  | 97,722     |
++---------+--------------------------------------------------------------+----------------+------------+
+
+The largest step puts device rows under MIM plates. Only the servo compensation and the filter capacitors
+(Cfb, the cascode filter and the sense capacitor) cover devices, because every one of their Metal5 bottom
+plates is on vdd or vss and so shields the rows below. Beneath them lie the four DAC rows, the two rows of
+bias resistors, logic and servo, and the Mb2 row. The Cc2 and Cc3 fields cover nothing, so g2 and g3 see no
+new wiring. The kit's KLayout deck has no rule on what lies under a MIM (its MIM and Slt rules bound only
+MIM, Metal5 and TopMetal1), and nothing under a plate is drawn above Metal4. The capacitor pads stand below
+their plates on Metal3 to Metal5, so every capacitor row starts above the plates of the one before it.
+
+A trunk column is shared by nets whose rows do not overlap. Ports run to the top edge, so a column is
+shared mostly by an inner net below the first row of a port. The signal nets (in, fb, cin, y, ain, out)
+keep their own columns and spacing, and the order of the columns, with vss between the X and Y trunks, is
+unchanged. The Metal4 tracks are used only in the channels of the bias rows, so no bias track lies over a
+signal track.
+
+Moving Mb2 to the lower half lengthens the out trunk by about 130 um. On the extraction out carries 185 fF
+against 165 fF at commit 47f5433, and its coupling to vbs_drive, its neighbouring trunk, rose from 8 to
+16 fF. g2 and g3 carry 201 and 158 fF at both commits.
+
+Every figure below is from ``signoff sim signoff/gerlna.toml BENCH --corner CORNER --samples 0`` on the
+extracted core.
+
++---------------------------------+----------+----------+----------+----------+----------+
+| Figure                          | 0155eb7  | 47f5433  | 44ad0d9  | cdd9518  | 86165a7  |
++=================================+==========+==========+==========+==========+==========+
+| Gain, least, slow_hot           | 16.50 dB | 16.50 dB | 16.51 dB | 16.48 dB | 16.48 dB |
++---------------------------------+----------+----------+----------+----------+----------+
+| Noise figure, most, slow_hot    | 1.627 dB | 1.629 dB | 1.630 dB | 1.630 dB | 1.630 dB |
++---------------------------------+----------+----------+----------+----------+----------+
+| S11, greatest, slow_hot         | -11.94 dB| -12.00 dB| -12.00 dB| -12.02 dB| -12.02 dB|
++---------------------------------+----------+----------+----------+----------+----------+
+| Gain, least, slow_cold          | 18.77 dB | 18.76 dB | 18.77 dB | 18.75 dB | 18.75 dB |
++---------------------------------+----------+----------+----------+----------+----------+
+| Noise figure, most, slow_cold   | 0.838 dB | 0.839 dB | 0.840 dB | 0.840 dB | 0.840 dB |
++---------------------------------+----------+----------+----------+----------+----------+
+| S11, greatest, slow_cold        | -11.34 dB| -11.42 dB| -11.43 dB| -11.46 dB| -11.46 dB|
++---------------------------------+----------+----------+----------+----------+----------+
+| Start-up, slow_cold             | 16.67 us | 16.68 us | 16.68 us | 16.67 us | 16.66 us |
++---------------------------------+----------+----------+----------+----------+----------+
+| Servo phase margin, fast_cold   | 67.5 deg | 68.0 deg | 69.2 deg | 69.5 deg | 69.5 deg |
++---------------------------------+----------+----------+----------+----------+----------+
+
+The 0155eb7 column is the earlier record of that commit and was not rerun. No mismatch sample, other corner or other bench was run on these
+commits, and neither was the whole ``signoff run signoff/gerlna.toml``.
+
+At 86165a7 the core is 247.8 um of MIM row (four 60 um units) and 42.4 um of trunks wide. Of its height,
+130 um holds the servo compensation and filter capacitors with the bias and Mb2 rows beneath, of which about
+13 um above the Mb2 row is unused, and 207 um holds the signal path: the Cc2 and Cc3 fields (68.7 um each),
+the M2 row (13 um), the inverter and Rf row (27 um) and the M3 and M2b row (28.6 um). The 0.10 mm2 stretch
+row is met with 2.3% to spare. A further cut would need rows beneath the Cc2 and Cc3 fields, which puts
+wiring under g2 and g3, or ports on more than one edge, so that the 17 port trunks no longer run the full
+height and more inner nets can share their columns.
