@@ -2,21 +2,15 @@
 .subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
 
 * GATE COUPLING
-* Cc2 of about 43 pF and Rb2 of about 20 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
-* start-up grows with Rb2 Cc2, so the capacitance is doubled again at the same 0.9 us, for the noise
-* figure at 1 MHz. Same units and time constant as Cc3 and Rb3, which stay at four and two units.
+* Cc2 of about 22 pF and Rb2 of about 40 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
+* start-up grows with Rb2 Cc2, so the capacitance is doubled at the same 0.9 us. Same units as
+* Cc3 and Rb3.
 xcc2a in g2 cap_cmim w=60u l=60u
 xcc2b in g2 cap_cmim w=60u l=60u
 xcc2c in g2 cap_cmim w=60u l=60u
 xcc2d in g2 cap_cmim w=60u l=60u
-xcc2e in g2 cap_cmim w=60u l=60u
-xcc2f in g2 cap_cmim w=60u l=60u
-xcc2g in g2 cap_cmim w=60u l=60u
-xcc2h in g2 cap_cmim w=60u l=60u
 xrb2a g2 vbn2 vss rhigh w=0.5u l=30u
 xrb2b g2 vbn2 vss rhigh w=0.5u l=30u
-xrb2c g2 vbn2 vss rhigh w=0.5u l=30u
-xrb2d g2 vbn2 vss rhigh w=0.5u l=30u
 
 * CANCELING DEVICE AND CASCODE
 * gm2 of about 32 mS at 1.9 mA, gm/Id near 17 and close to M3's inversion level, so gm2/gm3
