@@ -27,7 +27,9 @@ xm2b out vcas d2 vss sg13_lv_nmos w=240u l=0.2u ng=48
 * density sets vbp2, where the DAC units hang. Its gate filter must hold the gate still against
 * Cgd, so about 7.5 pF plus Cgs.
 xmb2 out gb2 vdd vdd sg13_lv_pmos w=210u l=1u ng=42
-xrfb gb2 vbp2 vss rhigh w=0.5u l=30u
+* Rfb of about 160 kohm, twice the unit, because its noise at out falls as 1/(Rfb Cfb^2) and a longer
+* resistor costs no capacitor area. Three times the unit took start-up at slow_cold to 19.5 us.
+xrfb gb2 vbp2 vss rhigh w=0.5u l=60u
 xcfba gb2 vdd cap_cmim w=50u l=50u
 xcfbb gb2 vdd cap_cmim w=50u l=50u
 
