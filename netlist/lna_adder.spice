@@ -2,13 +2,13 @@
 .subckt lna_adder y out vg3 vdd vss
 
 * GATE COUPLING
-* Same units as Cc2 and Rb2, so their phase errors cancel in the sum.
+* Same units as Cc2 and Rb2, the resistors 35 um long as well, so their phase errors cancel in the sum.
 xcc3a y g3 cap_cmim w=60u l=60u
 xcc3b y g3 cap_cmim w=60u l=60u
 xcc3c y g3 cap_cmim w=60u l=60u
 xcc3d y g3 cap_cmim w=60u l=60u
-xrb3a g3 vg3 vss rhigh w=0.5u l=30u
-xrb3b g3 vg3 vss rhigh w=0.5u l=30u
+xrb3a g3 vg3 vss rhigh w=0.5u l=35u
+xrb3b g3 vg3 vss rhigh w=0.5u l=35u
 
 * FOLLOWER
 * gm3 of about 1.7 mS at 0.115 mA, gm/Id near 15 as M2 has. Wide and at L = 0.3 um for a low VGS, so vg3 keeps

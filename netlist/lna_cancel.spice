@@ -2,15 +2,16 @@
 .subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
 
 * GATE COUPLING
-* Cc2 of about 22 pF and Rb2 of about 40 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
+* Cc2 of about 22 pF and Rb2 of about 47 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
 * start-up grows with Rb2 Cc2, so the capacitance is doubled at the same 0.9 us. Same units as
-* Cc3 and Rb3.
+* Cc3 and Rb3. The Rb2 units are 35 um long rather than 30 um for the noise at 1 MHz, which takes
+* start-up at slow_cold to about 17.8 us and leaves 2 us of the limit to the extraction.
 xcc2a in g2 cap_cmim w=60u l=60u
 xcc2b in g2 cap_cmim w=60u l=60u
 xcc2c in g2 cap_cmim w=60u l=60u
 xcc2d in g2 cap_cmim w=60u l=60u
-xrb2a g2 vbn2 vss rhigh w=0.5u l=30u
-xrb2b g2 vbn2 vss rhigh w=0.5u l=30u
+xrb2a g2 vbn2 vss rhigh w=0.5u l=35u
+xrb2b g2 vbn2 vss rhigh w=0.5u l=35u
 
 * CANCELING DEVICE AND CASCODE
 * gm2 of about 32 mS at 1.9 mA, gm/Id near 17 and close to M3's inversion level, so gm2/gm3
