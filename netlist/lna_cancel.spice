@@ -2,15 +2,16 @@
 .subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
 
 * GATE COUPLING
-* Cc2 of about 22 pF and Rb2 of about 40 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
+* Cc2 of about 22 pF and Rb2 of about 47 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
 * start-up grows with Rb2 Cc2, so the capacitance is doubled at the same 0.9 us. Same units as
-* Cc3 and Rb3.
+* Cc3 and Rb3. The Rb2 units are 35 um long rather than 30 um for the noise at 1 MHz, which takes
+* start-up at slow_cold to about 17.8 us and leaves 2 us of the limit to the extraction.
 xcc2a in g2 cap_cmim w=60u l=60u
 xcc2b in g2 cap_cmim w=60u l=60u
 xcc2c in g2 cap_cmim w=60u l=60u
 xcc2d in g2 cap_cmim w=60u l=60u
-xrb2a g2 vbn2 vss rhigh w=0.5u l=30u
-xrb2b g2 vbn2 vss rhigh w=0.5u l=30u
+xrb2a g2 vbn2 vss rhigh w=0.5u l=35u
+xrb2b g2 vbn2 vss rhigh w=0.5u l=35u
 
 * CANCELING DEVICE AND CASCODE
 * gm2 of about 32 mS at 1.9 mA, gm/Id near 17 and close to M3's inversion level, so gm2/gm3
@@ -27,7 +28,9 @@ xm2b out vcas d2 vss sg13_lv_nmos w=240u l=0.2u ng=48
 * density sets vbp2, where the DAC units hang. Its gate filter must hold the gate still against
 * Cgd, so about 7.5 pF plus Cgs.
 xmb2 out gb2 vdd vdd sg13_lv_pmos w=210u l=1u ng=42
-xrfb gb2 vbp2 vss rhigh w=0.5u l=30u
+* Rfb of about 160 kohm, twice the unit, because its noise at out falls as 1/(Rfb Cfb^2) and a longer
+* resistor costs no capacitor area. Three times the unit took start-up at slow_cold to 19.5 us.
+xrfb gb2 vbp2 vss rhigh w=0.5u l=60u
 xcfba gb2 vdd cap_cmim w=50u l=50u
 xcfbb gb2 vdd cap_cmim w=50u l=50u
 
