@@ -327,6 +327,93 @@ of 3 at once. It now gives the kit's library a temporary folder of its own for t
 after; 36 runs of 4 at once all passed, and the GDS is unchanged (KLayout's layout compare against the
 build of c7ec12e).
 
+Half the supply current
+-----------------------
+
+The signed-off design took 4.66 mA at tt, 83% of it in M2 at gm/Id near 9. Revision 3 keeps gm2 near
+32 mS and buys it at gm/Id near 17, close to M3's inversion level, so that gm2/gm3 follows the mirrors'
+current ratio over temperature. Every figure in this note is a schematic simulation by ``signoff sim
+signoff/gerlna.toml BENCH --corner CORNER --schematic --samples 0`` or an operating point of the same
+circuit in a scratch deck, between commits 7ce82cb and a4c025f, unless it names the extraction.
+
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| Device             | 7ce82cb                       | a4c025f                       | Reason                           |
++====================+===============================+===============================+==================================+
+| M2                 | 160 um / 0.2 um, 3.87 mA      | 480 um / 0.2 um, 1.86 mA      | gm/Id 17 for the same gm2        |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| M2b                | 160 um / 0.2 um               | 240 um / 0.2 um               | less drain capacitance at out    |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| Mb2                | 600 um / 1 um, 0.83 I(M2)     | 210 um / 1 um, 0.60 I(M2)     | servo share at code 0            |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| M2 replica         | 2 + 2 fingers, 1:16, 0.12 mA  | 8 + 4 fingers, 1:12, 0.15 mA  | spread of gm2/gm3                |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| Follower replica   | 1 finger, 1:2                 | 2 fingers, 1:1                | spread of gm2/gm3                |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| DAC law            | I0 (3 + code)/11              | I0 (8 + code)/16              | step near the nulls under 7%     |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| Inverter           | 8 + 24 um, 0.22 mA            | 10 + 30 um, 0.28 mA           | S11 at the slow corners          |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+| Supply at tt       | 4.66 mA                       | 2.65 mA                       |                                  |
++--------------------+-------------------------------+-------------------------------+----------------------------------+
+
+M2 stays at L = 0.2 um. A sweep of a 10 um sg13_lv_nmos at VDS = 0.25 V gave gm/Id 16.4 at 4.3 uA/um at
+L = 0.2 um and 18.5 at 2.9 uA/um at L = 0.13 um, because the halo implant raises the threshold of the short
+device. So L = 0.13 um buys no width, and it would cost flicker noise and matching.
+
+Cascode in triode after the resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the old cascode bias, M2b sat in triode at code 8 (VDS 0.146 V against a saturation voltage of
+0.161 V, d2 at 0.33 V) and deeper at code 15 (0.09 V). The old bias made d2 rise with the code as fast as
+M2's saturation voltage did in strong inversion. At gm/Id 17 M2's saturation voltage moves by only 20 mV
+from code 0 to 15 while M2b's rises by 45 mV. The cascode diode now has M2b's current density (1 um at
+L = 0.2 um, 4 to 11 uA with the code), so vcas follows M2b's gate voltage, and d2 sits near a foot of
+7.5 kohm with a fixed 20 uA. d2 is 0.21 to 0.25 V from code 0 to 15, and M2 and M2b keep at least 65 mV
+above saturation at tt.
+
+Spread of gm2/gm3 at gm/Id 17
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the M2 replica at 1:16 (six fingers) and the follower replica at 1:2, ``bias_match`` read 3.75% at tt
+over 20 samples, against the trim budget's 3.5%. gm2 spread by 2.3% and gm3 by 2.4%, because a finger's
+current mismatch grows with gm/Id at a given area, and both replicas now run near gm/Id 15 to 17. In
+scratch copies, twelve replica fingers alone gave 3.28%, the follower at 1:1 alone 3.00%, and both 2.88%,
+at 0.06 to 0.17 mA more. We took eight replica fingers (1:12) and the follower at 1:1, which gave 2.87% on
+the schematic and 3.10% on the extraction (``signoff sim signoff/gerlna.toml biasmatch --corner tt``,
+commit c7bcb41), at 2.65 mA in all.
+
+Input match with the wider M2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M2's gate capacitance reaches X through Cc2, and the wider M2 raised S11 at slow_cold from -11.77 to
+-10.82 dB. The inverter is a quarter wider (0.28 mA at tt), so Rin falls at the slow corners, where it sat
+well above 400 ohm, and S11 at slow_cold came back to -12.57 dB. The ``model`` bench's block figures on the
+extraction put C_X at 0.72 pF (slow_hot) and 0.75 pF (slow_cold) at commit 7ce82cb, and at 1.41 and 1.48 pF
+at commit f906a46, so the wider M2 adds about 0.7 pF at X, more than the 0.4 pF the plan allowed. gm1 rose
+from 2.14 and 2.17 mS to 2.68 and 2.71 mS at the same corners, which more than pays for it: S11 on the
+extraction is now at most -11.5 dB against -9.45 dB before, and the gain at slow_hot is 16.5 dB against
+14.8 dB.
+
+Trim law
+~~~~~~~~
+
+After the resize the tt null sat at code 10, because gm2/gm3 through the pins came out higher than at
+7ce82cb. The follower replica's sink went down by a fifth, which lowered I(M3) to 0.115 mA and put the tt
+null at code 7.8. The nominal nulls of the ``cancel`` bench then lay at codes 5.8 (slow_hot), 7.8 (tt), 9.6
+(fast_cold) and 10.8 (slow_cold), a narrower range than before, since both devices now follow one law in
+temperature. With the law I0 (3 + code)/11 a step at code 6 was 11% of I(M2). The DAC now has eight fixed
+units, I0 (8 + code)/16, so a step from code 4 to 12 is 8.3% to 5% of I(M2), and less of A, because gm2
+grows more slowly than its current. The load diode grew from 6.6 to 9.6 um with the fixed units, so vbp2
+keeps its level and the DAC headroom rose to 62.9 mV at slow_hot and 131.3 mV at slow_cold (extracted,
+``dachead``, commit c7bcb41).
+
+Common centroid of a pair of like size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the follower replica a whole copy of M3, ``make gds`` stopped: the common-centroid rule spreads replica
+fingers between parts of the main device, and two fingers can't hold two replicas between them. A pair of
+like size is now drawn as M3's halves at both ends with the replica between them.
+
 Noise contributions at slow_hot
 -------------------------------
 
