@@ -414,6 +414,59 @@ With the follower replica a whole copy of M3, ``make gds`` stopped: the common-c
 fingers between parts of the main device, and two fingers can't hold two replicas between them. A pair of
 like size is now drawn as M3's halves at both ends with the replica between them.
 
+Figures of the half-current release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns are the worst value of each row over its corners and samples on the extracted core, from
+``signoff run signoff/gerlna.toml --release`` at commit 9f16e3b (4.66 mA) and at commit 3d02396 (2.65 mA).
+
++---------------------------+--------------------------+--------------------------+
+| Row                       | 9f16e3b                  | 3d02396                  |
++===========================+==========================+==========================+
+| supply_current            | 4.66 mA                  | 2.65 mA                  |
++---------------------------+--------------------------+--------------------------+
+| gain                      | 14.81 dB (slow_hot)      | 16.49 dB (slow_hot)      |
++---------------------------+--------------------------+--------------------------+
+| nf                        | 2.22 dB (slow_hot)       | 1.59 dB (slow_hot)       |
++---------------------------+--------------------------+--------------------------+
+| s11                       | -9.45 dB (slow_cold)     | -11.50 dB (slow_cold)    |
++---------------------------+--------------------------+--------------------------+
+| cancellation              | 29.5 dB                  | 29.0 dB                  |
++---------------------------+--------------------------+--------------------------+
+| nf_mismatch               | 2.29 dB                  | 1.64 dB                  |
++---------------------------+--------------------------+--------------------------+
+| function                  | 15.91 dB (slow_hot)      | 18.50 dB (slow_hot)      |
++---------------------------+--------------------------+--------------------------+
+| stability                 | 75.9 deg (slow_cold)     | 78.5 deg (slow_cold)     |
++---------------------------+--------------------------+--------------------------+
+| servo_stability           | 71.0 deg (fast_cold)     | 70.0 deg (fast_cold)     |
++---------------------------+--------------------------+--------------------------+
+| startup                   | 17.38 us (slow_cold)     | 17.92 us (slow_cold)     |
++---------------------------+--------------------------+--------------------------+
+| model_agreement           | 0.008 dB                 | 0.016 dB                 |
++---------------------------+--------------------------+--------------------------+
+| bias_match                | 2.58%                    | 2.13%                    |
++---------------------------+--------------------------+--------------------------+
+| dac_headroom              | 33.2 mV (slow_hot)       | 62.9 mV (slow_hot)       |
++---------------------------+--------------------------+--------------------------+
+| nf_1mhz (stretch)         | 11.33 dB (slow_hot)      | 9.03 dB (slow_hot)       |
++---------------------------+--------------------------+--------------------------+
+| supply_rejection          | 17.92 dB (commit 5faecbd)| 18.38 dB (slow_cold)     |
++---------------------------+--------------------------+--------------------------+
+| held_cancellation         | not a row                | 25.7 dB                  |
++---------------------------+--------------------------+--------------------------+
+| servo_share, code 0       | not a row                | 0.27 mA                  |
++---------------------------+--------------------------+--------------------------+
+| fom at tt (stretch)       | 1.47 per mW              | 3.10 per mW              |
++---------------------------+--------------------------+--------------------------+
+| core_area (stretch)       | 0.147 mm2                | 0.098 mm2                |
++---------------------------+--------------------------+--------------------------+
+
+Three rows lost a little margin. Start-up at slow_cold gave up 0.54 us, because Rb2, Rb3 and Rfb are longer
+for the noise figure at 1 MHz (the attempts below). The servo's phase margin at fast_cold fell by 1 degree
+and the lowest rejection by 0.5 dB (tt sample 19), and no run has traced either to its cause. The model's
+agreement went from 0.008 to 0.016 dB, far inside its 0.3 dB limit.
+
 Noise contributions at slow_hot
 -------------------------------
 

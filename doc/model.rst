@@ -112,7 +112,7 @@ rejections, and writes everything to ``model.json`` in its run folder for the yi
 Agreement
 ---------
 
-``signoff run signoff/gerlna.toml --release`` at commit 9f16e3b, extracted layout, production-trim code held.
+``signoff run signoff/gerlna.toml --release`` at commit 3d02396, extracted layout, production-trim code held.
 The terms are parts of F - 1 at 30 MHz.
 
 .. list-table::
@@ -128,47 +128,48 @@ The terms are parts of F - 1 at 30 MHz.
      - rb2
      - others
    * - tt
-     - 1.134 dB
-     - 1.128 dB
-     - 0.070
-     - 0.118
-     - 0.058
-     - 0.036
-     - 0.014
-     - 0.002
-   * - slow_hot
-     - 1.732 dB
-     - 1.723 dB
-     - 0.096
-     - 0.187
-     - 0.127
-     - 0.050
-     - 0.024
+     - 0.936 dB
+     - 0.926 dB
+     - 0.069
+     - 0.135
      - 0.007
+     - 0.016
+     - 0.012
+     - 0.000
+   * - slow_hot
+     - 1.328 dB
+     - 1.312 dB
+     - 0.091
+     - 0.208
+     - 0.015
+     - 0.022
+     - 0.020
+     - 0.002
    * - slow_cold
-     - 0.839 dB
-     - 0.835 dB
+     - 0.687 dB
+     - 0.679 dB
      - 0.055
-     - 0.079
-     - 0.040
-     - 0.030
+     - 0.090
+     - 0.005
+     - 0.013
      - 0.008
-     - 0.001
+     - -0.000
    * - fast_cold
-     - 0.803 dB
-     - 0.799 dB
-     - 0.054
-     - 0.080
-     - 0.032
-     - 0.028
+     - 0.680 dB
+     - 0.672 dB
+     - 0.053
+     - 0.092
+     - 0.003
+     - 0.012
      - 0.009
-     - 0.001
+     - -0.000
 
-The model reads at most 0.009 dB above the transistors at 30 MHz and 0.03 dB at 10 and 100 MHz. Such a close
-fit is expected rather than earned: at the reference frequency every figure comes from the same linear network
-and the same sample, so what remains is the noise that the held ports change (chiefly Rb2's, which the model
-carries across Cc2 explicitly) and the phases that it drops from gm1, gm2 and gm3. The rejection is read 0.2
-to 1.2 dB low. Those dropped phases are the likely cause, but no run has checked it.
+The model reads at most 0.016 dB above the transistors at 30 MHz and 0.048 dB at 10 and 100 MHz. Such a
+close fit is expected rather than earned: at the reference frequency every figure comes from the same linear
+network and the same sample, so what remains is the noise that the held ports change (chiefly Rb2's, which the
+model carries across Cc2 explicitly) and the phases that it drops from gm1, gm2 and gm3. Since the half-current
+revision the model reads the rejection 0.6 to 3.3 dB high, where it read 0.2 to 1.2 dB low before. Those
+dropped phases are the likely cause, but no run has checked it.
 
 Note that the ``rb2`` term must carry both of Rb2's paths. Most of its current flows through Cc2 into X and
 is amplified there like the signal, so by the model's own terms at tt the direct path alone (what a
@@ -181,3 +182,7 @@ Planted fault
 Cc2 as 5.43 pF instead of 20.74 pF and the ``rb2`` term as 0.075 instead of 0.014, and the model follows the
 transistors (1.352 against 1.345 dB at 30 MHz), while the ``nf`` row fails at slow_hot with 4.02 dB at 10 MHz
 (``signoff run signoff/gerlna.toml --only faults`` at commit 7886987, extracted layout).
+
+On the half-current design the same patch now touches the netlist alone, and the layout script draws the
+smaller units from it. The ``nf`` row fails at slow_hot with 3.28 dB (``signoff run signoff/gerlna.toml
+--release`` at commit 3d02396, extracted layout). The model bench was not run on the patched copy there.

@@ -21,6 +21,7 @@ STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(
 LIMIT = re.compile(r"no limit|(?:at least (?P<least>\S+))?(?:, )?(?:at most (?P<most>\S+))?")
 WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: \S+=\S+)*)(?: sample (?P<sample>\d+))?")
 STATISTIC = re.compile(r"(?P<corner>\w+)(?P<changes>(?: \S+=\S+)*), (?P<statistic>\S+) of (?P<count>\d+) samples")
+DRAWN = re.compile(r"the bounding box of (?P<cell>\w+)")  # a figure of the layout, the same at every corner
 COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 
 
@@ -123,7 +124,7 @@ def read_values(path):
         name, where, text, unit, netlist = fields
         if not name or not where:
             raise TableError(f"values.csv line {number} names no row or place")
-        if not (WHERE.fullmatch(where) or STATISTIC.fullmatch(where)):
+        if not (WHERE.fullmatch(where) or STATISTIC.fullmatch(where) or DRAWN.fullmatch(where)):
             raise TableError(f"values.csv line {number} has a garbled place {where!r}")
         if netlist not in ("configured", "layout", "schematic"):
             raise TableError(f"values.csv line {number} names an unknown netlist {netlist!r}")
@@ -211,6 +212,9 @@ def _places(group):
     """Where a row ran: its corners, and its samples."""
     corners, samples, statistic = {}, 0, ""
     for value in group:
+        if DRAWN.fullmatch(value.where):
+            corners.setdefault(value.where, 0)
+            continue
         plain, summary = WHERE.fullmatch(value.where), STATISTIC.fullmatch(value.where)
         found = plain or summary
         corners.setdefault(found["corner"] + found["changes"], 0)
@@ -229,8 +233,9 @@ def _places(group):
 
 def _typical(group):
     at_tt = [value.value for value in group
-             if (WHERE.fullmatch(value.where) or STATISTIC.fullmatch(value.where))["corner"] == "tt"
-             and "=" not in value.where]
+             if DRAWN.fullmatch(value.where)
+             or ((WHERE.fullmatch(value.where) or STATISTIC.fullmatch(value.where))["corner"] == "tt"
+                 and "=" not in value.where)]
     return statistics.median(at_tt) if at_tt else None
 
 

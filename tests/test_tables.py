@@ -118,3 +118,21 @@ def test_configured_netlist_needs_a_layout(run, capsys):
     replace_line(run / "config.toml", 'layout = "build/gds/{cell}.gds"\n', "")
     assert generate(run) == 1
     assert "no layout" in capsys.readouterr().err
+
+
+def write_values(folder, *lines):
+    path = folder / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_layout_figure_has_no_corner(tmp_path):
+    values = tables.read_values(write_values(tmp_path, "core_area,the bounding box of gerlna_core,97721.9,um2,configured"))
+    assert tables._places(values) == "the bounding box of gerlna_core"
+    assert tables._typical(values) == pytest.approx(97721.9)
+
+
+@pytest.mark.parametrize("where", ["the bounding box of", "bounding box of gerlna_core", "the bounding box of a b"])
+def test_garbled_layout_place_fails(tmp_path, where):
+    with pytest.raises(tables.TableError, match="garbled place"):
+        tables.read_values(write_values(tmp_path, f"core_area,{where},97721.9,um2,configured"))
