@@ -2,8 +2,8 @@ Run times
 =========
 
 Measured on this project's 8-core machine with one ngspice thread a run. Every row of the models
-configuration simulates the extraction of the drawn core, which holds 402 transistors (one a finger), 29
-passives and 778 wiring capacitors, against 116 device lines in the schematic.
+configuration simulates the extraction of the drawn core. Since the half-current revision it holds 457
+transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before.
 
 .. list-table::
    :header-rows: 1
@@ -11,8 +11,20 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
    * - Run
      - Time
      - How it was taken
+   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, half-current design
+     - 1716 s wall, 179.6 min of CPU (10652 s user, 125 s system)
+     - ``/usr/bin/time -v bash .ci/run`` at commit 2e5dacd, with a copy of the shared folder beside the clone,
+       on a quiet machine
+   * - Whole ``signoff run signoff/gerlna.toml --release``, half-current design
+     - 39 min 26 s wall, 185 min of CPU (10970 s user, 118 s system)
+     - ``/usr/bin/time -v make signoff RELEASE=1`` at commit 3d02396, with ``make yield`` and ``make plots``
+       sharing the machine
+   * - ``make yield`` and ``make plots``, half-current design
+     - 53 min 25 s wall, 107 min of CPU, and 46 min 13 s wall, 63 min of CPU
+     - ``/usr/bin/time -v make yield`` and ``make plots`` on clones at commit 3d02396, sharing the machine with
+       the release run
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME: tests, GDS, the three sign-off
-       configurations with their faults, pending list
+       configurations with their faults, pending list, 4.66 mA design
      - 587 s wall, 55.5 min of CPU (3260 s user, 69 s system); 523 s and 50 min at commit 92dc05d, 549 s
        and 52 min at commit 3ce9339, 535 s and 57 min at commit 74e65f6, before the model bench and the
        second circuit fault
@@ -58,6 +70,26 @@ passives and 778 wiring capacitors, against 116 device lines in the schematic.
      - 172 s with a 1 ns longest step, 55 s with 5 ns
      - ``benches/job.py`` by hand, commit e907de0
 
-The function rows are the largest part of CI, four benches of about 5 CPU-minutes; the model bench adds
-about 75 CPU-s a corner. On a 2-core machine the whole CI run would take about 28 minutes, inside CI's
-120-minute limit.
+The half-current design tripled the CPU time of CI, from 55.5 to 179.6 minutes, which is over the budget of
+about 100 CPU-minutes. On a 2-core machine the run would take about 90 minutes, inside CI's 120-minute limit
+but with little to spare. The sum of each bench's run times in that CI run (one ngspice thread a run, 8 runs
+at once on 8 cores) was:
+
+======================  ====  ==========  ============
+Bench                   Runs  Sum (min)   Longest (s)
+======================  ====  ==========  ============
+cancel                  80    57.5        82
+job                     4     52.7        817
+largesignal             4     19.5        299
+model                   4     18.4        314
+lna                     24    10.9        41
+loop                    4     5.2         83
+the rest                64    9.6         43
+======================  ====  ==========  ============
+
+A nominal ``cancel`` run at tt took 33 s of wall time on a quiet machine against 19 s for the 4.66 mA design
+(``signoff sim signoff/gerlna.toml cancel --corner tt --samples 0`` at a59d757 and at 7ce82cb). Every operating
+point of the trim search now needs ngspice's gmin stepping on the extraction (10 in that run against 7), and
+the bench adds a second search at the non-typical corners and two operating points for the servo share.
+Raising itl1 to 400 did not avoid the stepping and took the run to 43 s, so it was not kept. The function
+bench at tt took 722 s of CPU against 637 s before. Bringing CI back under budget is open work.
