@@ -5,7 +5,7 @@
 
 * CORE WITH THE OUTPUT STAGE'S INPUTS OPENED
 * cin and ain sit at the DC levels of in and y through 100 Mohm and are driven through 1 F.
-xcore vdd 0 in in cin y ain out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in cin y ain out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 rcin in cin 100meg
 ccin cin_drive cin 1
 vcin cin_drive 0 dc 0 ac 0

@@ -3,7 +3,7 @@
 .include fixture.spi
 
 * CORE WITH A LINK FROM Y TO THE ADDER
-xcore vdd 0 in in in y yadd out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in in y yadd out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 rlink y yadd 1m noisy=0
 rfloat yadd 0 1g noisy=0
 

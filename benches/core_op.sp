@@ -5,7 +5,7 @@
 vs src 0 0
 rs src inx 400
 cblk inx in 1n
-xdut vdd 0 in in in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xdut vdd 0 in in in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 
 * Taken from a transient, because a failed operating point can silently fall back to a transient one.
 .tran 10n 20u

@@ -14,10 +14,14 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* POWER-DOWN PIN HIGH
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * TEST PORT
 * A 30 MHz generator of amplitude v(inj_level) behind 10 kohm, so about 10 uA peak per 0.1 V.
-ven en 0 0
-ren en test_en 1k
+vtest test_drive 0 0
+rtest test_drive test_en 1k
 vinj_level inj_level 0 0
 binj inj_tone 0 v=v(inj_level)*sin(2*pi*30e6*time)
 vinj inj inj_tone dc 0 ac 0

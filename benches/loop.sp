@@ -5,7 +5,7 @@
 
 * CORE WITH THE LOOP BROKEN AT FB
 * The feedback pin meets the input through the injection probe.
-xcore vdd 0 in fb in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in fb in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 
 * PROBE
 * The electrode is unplugged, so only its 1 nF coupling capacitor hangs on the input.

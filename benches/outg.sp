@@ -6,7 +6,7 @@
 * CORE WITH THE OUTPUT STAGE'S INPUTS OPENED
 * cin (Cc2 plate) and ain (Cc3 plate) leave in and y. Each is kept at the DC level of the net it
 * left through 100 Mohm, and driven by the bench through 1 F.
-xcore vdd 0 in in cin y ain out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in cin y ain out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 rcin in cin 100meg
 ccin cin_drive cin 1
 vcin cin_drive 0 dc 0 ac 0

@@ -9,7 +9,7 @@ cblk inx in 1n
 
 * CORE WITH THE LOOP BROKEN AT VBS
 * The servo output meets the output stage through the injection probe.
-xcore vdd 0 in in in y y out vbs_drive vbs_load iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in in y y out vbs_drive vbs_load iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 
 * PROBE
 vz vbs_load vbs_drive dc 0 ac 0

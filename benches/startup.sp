@@ -18,9 +18,13 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* POWER-DOWN PIN TIED HIGH
+ven en_drive 0 pwl(0 0 1u {vdd})
+ren en_drive en 1k
+
 * TEST PORT OFF
-ven en 0 0
-ren en test_en 1k
+vtest test_drive 0 0
+rtest test_drive test_en 1k
 rtin test_in 0 10k
 
 * EMF SOURCE AND ELECTRODE COUPLING
@@ -28,7 +32,7 @@ vs src 0 0
 rs src inx 400
 cblk inx in 1n
 
-xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in gerlna
+xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna
 
 * NEXT STAGE
 cl out 0 2p

@@ -9,7 +9,7 @@ vs src 0 dc 0 ac 1
 rs src inx 400 noisy=0
 cblk inx in 1n
 
-xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in gerlna
+xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna
 
 .control
 noise v(out) vs dec 20 10meg 100meg

@@ -10,7 +10,7 @@ from gerlna import measure, trim
 from gerlna.ngspice import Schedule, Session, SimulationError, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject")
+CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject", "lna_wake")
 CORE = "gerlna_core"
 BITS = 4
 TONE = 30e6
@@ -21,7 +21,7 @@ SOURCE_RESISTANCE = 400.0
 # The core joined as in gerlna, but with a bench link from X to the cancelling input, so that the
 # rejection's reference can ground that input in the same session and mismatch sample.
 MACRO = """* CORE
-xcore vdd 0 in in cancel_in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in cancel_in y y out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 rcancel_link in cancel_in 1m noisy=0
 rcancel_ground cancel_in 0 1e12 noisy=0
 """
@@ -163,7 +163,7 @@ class Amplifier(_SessionBench):
             self.session.alter(source, dc=level)
 
     def set_test(self, enabled):
-        self.session.alter("ven", dc=self.vdd if enabled else 0.0)
+        self.session.alter("vtest", dc=self.vdd if enabled else 0.0)
 
     def cancel_input(self, grounded):
         """Ground the cancelling stage's input for the reference of the rejection, or link it to X."""
@@ -290,8 +290,10 @@ rt3 t3 trim3 1k
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
-ven en 0 dc 0 external
-ren en test_en 1k
+vtest test_drive 0 dc 0 external
+rtest test_drive test_en 1k
+ven en_drive 0 dc 0 external
+ren en_drive en 1k
 vinj_level inj_level 0 dc 0 external
 binj inj 0 v=v(inj_level)*sin(2*pi*30e6*time)
 rinj inj test_in 10k
@@ -302,7 +304,7 @@ bemf src 0 v=v(emf_level)*sin(2*pi*30e6*time)
 rs src inx 400
 cblk inx in 1n
 
-xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in gerlna
+xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna
 cl out 0 2p
 rl out 0 5k
 """
@@ -316,7 +318,7 @@ class Macro(_SessionBench):
     ramps from zero and the search runs with its real waits inside one transient.
     """
 
-    PINS = ("vdd", "vt3", "vt2", "vt1", "vt0", "ven", "vinj_level", "vemf_level")
+    PINS = ("vdd", "vt3", "vt2", "vt1", "vt0", "ven", "vtest", "vinj_level", "vemf_level")
 
     def __init__(self, title, corner, folder=None):
         body = POWERED + f'.include "{ROOT}/netlist/gerlna.spice"\n'
@@ -338,10 +340,11 @@ class Macro(_SessionBench):
         self.session.external(pin, self.schedules[pin])
 
     def hold(self, code):
-        """Every pin at rest for the operating-point search: supply up, test port and tones off."""
+        """Every pin at rest for the operating-point search: supply up, en high, test port and tones off."""
         self.transient = False
         self.drive("vdd", self.vdd)
-        for pin in ("ven", "vinj_level", "vemf_level"):
+        self.drive("ven", self.vdd)
+        for pin in ("vtest", "vinj_level", "vemf_level"):
             self.drive(pin, 0.0)
         self.set_code(code)
 
@@ -351,7 +354,7 @@ class Macro(_SessionBench):
             self.drive(source, level)
 
     def set_test(self, enabled):
-        self.drive("ven", self.vdd if enabled else 0.0)
+        self.drive("vtest", self.vdd if enabled else 0.0)
 
     def wait(self, seconds):
         if self.transient:
@@ -373,14 +376,14 @@ class Macro(_SessionBench):
         self.drive("vinj_level", level)
 
     def power_up(self, stop, ramp=1e-6):
-        """Start one transient from an unpowered macro: supply and trim pins ramp together from zero."""
+        """Start one transient from an unpowered macro: supply, en and trim pins ramp together from zero."""
         self.hold(self.code)
         for pin in self.PINS:
             self.session.alter(pin, dc=0.0)
             self.schedules[pin] = Schedule(0.0)
         self.transient, self.now = True, 0.0
-        for pin in ("vdd", *code_levels(self.code, self.vdd)):
-            level = self.vdd if pin == "vdd" else code_levels(self.code, self.vdd)[pin]
+        for pin in ("vdd", "ven", *code_levels(self.code, self.vdd)):
+            level = self.vdd if pin in ("vdd", "ven") else code_levels(self.code, self.vdd)[pin]
             self.schedules[pin].set(0.0, level, ramp)
         for pin in self.PINS:
             self.session.external(pin, self.schedules[pin])

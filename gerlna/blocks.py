@@ -11,7 +11,7 @@ BLOCKING_CAPACITANCE = 1e-9  # cblk of the electrode
 # noise current. rcancel_link and rcancel_ground keep their names from the macro bench, so the rejection's
 # reference grounds the cancelling input as there.
 BLOCKS = """* CORE
-xcore vdd 0 in in cancel_in y adder_in out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in gerlna_core
+xcore vdd 0 in in cancel_in y adder_in out vbs vbs iref trim3 trim2 trim1 trim0 test_en test_in en gerlna_core
 
 * CANCELLING AND ADDER INPUTS
 rcancel_link in cancel_in 1m noisy=0

@@ -1,5 +1,6 @@
 * lna_bias
-.subckt lna_bias iref trim3 trim2 trim1 trim0 sense vbn2 vcas vbp2 vbs vg3 vdd vss
+.subckt lna_bias iref trim3 trim2 trim1 trim0 sense vbn2 vcas vbp2 vbs vg3 iref_gate on off pulse pulse_b vdd
++ vss
 
 * TRIM BUFFERS
 * Two inverters per pin, so a pin above vdd/2 turns its switches on.
@@ -23,8 +24,12 @@ xtrim0_bufn trim0_on trim0_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * REFERENCE MIRROR
 * Every NMOS mirror is built of 1u by 4u fingers, because the narrow-width shift of the
 * threshold differs between corners.
-xref iref iref vss vss sg13_lv_nmos w=12u l=4u ng=12
-xpbias_sink pbias iref vss vss sg13_lv_nmos w=6u l=4u ng=6
+* The pin reaches the diode through a series switch, so in power-down the chip's reference rises
+* to its compliance and sinks nothing, while the mirror gates are held at vss. The switch drops
+* about 20 mV at 20 uA and lies outside the diode's loop.
+xref_switch iref on iref_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
+xref iref_gate iref_gate vss vss sg13_lv_nmos w=12u l=4u ng=12
+xpbias_sink pbias iref_gate vss vss sg13_lv_nmos w=6u l=4u ng=6
 * PMOS fingers stay at 10u or less, because the model loses current per width above about 14u.
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 
@@ -34,55 +39,55 @@ xpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 * (codes 5 to 11 over the corners) stays under 7% of I(M2). The fixed units have an always-on
 * switch, so every unit sees the same drain voltage.
 * FIXED UNITS
-xunit0 unit0 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit0 unit0 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch0 vbp2 vdd unit0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit1 unit1 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit1 unit1 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch1 vbp2 vdd unit1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit2 unit2 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit2 unit2 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch2 vbp2 vdd unit2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit3 unit3 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit3 unit3 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch3 vbp2 vdd unit3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit4 unit4 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit4 unit4 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch4 vbp2 vdd unit4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit5 unit5 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit5 unit5 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch5 vbp2 vdd unit5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit6 unit6 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit6 unit6 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch6 vbp2 vdd unit6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit7 unit7 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit7 unit7 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch7 vbp2 vdd unit7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * TRIM3 UNITS
-xunit12 unit12 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit12 unit12 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch12 vbp2 trim3_on unit12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit13 unit13 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit13 unit13 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch13 vbp2 trim3_on unit13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit14 unit14 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit14 unit14 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch14 vbp2 trim3_on unit14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit15 unit15 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit15 unit15 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch15 vbp2 trim3_on unit15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit16 unit16 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit16 unit16 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch16 vbp2 trim3_on unit16 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit17 unit17 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit17 unit17 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch17 vbp2 trim3_on unit17 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit18 unit18 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit18 unit18 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch18 vbp2 trim3_on unit18 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit19 unit19 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit19 unit19 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch19 vbp2 trim3_on unit19 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * TRIM2 UNITS
-xunit20 unit20 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit20 unit20 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch20 vbp2 trim2_on unit20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit21 unit21 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit21 unit21 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch21 vbp2 trim2_on unit21 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit22 unit22 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit22 unit22 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch22 vbp2 trim2_on unit22 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit23 unit23 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit23 unit23 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch23 vbp2 trim2_on unit23 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * TRIM1 UNITS
-xunit24 unit24 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit24 unit24 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch24 vbp2 trim1_on unit24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xunit25 unit25 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit25 unit25 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch25 vbp2 trim1_on unit25 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * TRIM0 UNIT
-xunit26 unit26 iref vss vss sg13_lv_nmos w=2u l=4u ng=2
+xunit26 unit26 iref_gate vss vss sg13_lv_nmos w=2u l=4u ng=2
 xswitch26 vbp2 trim0_on unit26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * LOAD REFERENCE
@@ -140,7 +145,7 @@ xlevel_resistor level vss vss rppd w=1u l=39.75u
 * depends strongly on VDS. At 1:2 the pair alone spread gm3 by 2.4% over mismatch. Its source
 * is the servo reference, and the 110 uA sink sits near the drain voltage of the reference diode.
 xfollower vdd vg3 out_ref vss sg13_lv_nmos w=24u l=0.3u ng=2
-xfollower_sink out_ref iref vss vss sg13_lv_nmos w=66u l=4u ng=66
+xfollower_sink out_ref iref_gate vss vss sg13_lv_nmos w=66u l=4u ng=66
 
 * SERVO
 * Out above out_ref turns the sense input off, so vbs rises and Mbs gives less current.
@@ -151,8 +156,34 @@ xsense_cap sense_filtered vss cap_cmim w=20u l=20u
 * A 1.5 uA tail, large inputs for offset, and input bodies on the tail for headroom at 1.14 V
 xtail tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xinput_sense mirror sense_filtered tail tail sg13_lv_pmos w=20u l=2u ng=2
-xinput_ref vbs out_ref tail tail sg13_lv_pmos w=20u l=2u ng=2
+xinput_ref servo_out out_ref tail tail sg13_lv_pmos w=20u l=2u ng=2
 * Long mirror for a low gm/Id
 xmirror_diode mirror mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
-xmirror_out vbs mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
+xmirror_out servo_out mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
+* The output reaches vbs through a gate that opens in power-down. vbs then follows the Mbs gate to vdd
+* through rfs, and no current runs back through the input pair into the mirror.
+xservo_on_n servo_out on vbs vss sg13_lv_nmos w=1u l=0.13u ng=1
+xservo_on_p servo_out off vbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* POWER-DOWN
+* Every mirror and the servo are cut at their gates: the NMOS gates to vss, the PMOS gates to vdd.
+xref_off iref_gate off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpbias_off pbias on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xvbp2_off vbp2 on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xvbn2_off vbn2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvg3_off vg3 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* WAKE
+* The cascode filter is bypassed during the wake pulse, so vcas is up with vbn2.
+xcascode_wake_n vcas_unfiltered pulse vcas vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcascode_wake_p vcas_unfiltered pulse_b vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* SERVO PRESET
+* During the pulse the servo output is held at the gate voltage of a 1:48 copy of Mbs that carries
+* 1/48 of the servo share at mid-code (about 15 uA), so after the pulse the servo corrects only the
+* code's part of the share instead of slewing the Mbs gate from vdd at 1.5 uA.
+xpreset preset preset vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xpreset_switch preset pulse preset_foot vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpreset_sink preset_foot iref_gate vss vss sg13_lv_nmos w=9u l=4u ng=9
+xpreset_n vbs pulse preset vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpreset_p vbs pulse_b preset vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lna_bias

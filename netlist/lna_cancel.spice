@@ -1,5 +1,5 @@
 * lna_cancel
-.subckt lna_cancel in out vbn2 vcas vbp2 vbs vdd vss
+.subckt lna_cancel in out vbn2 vcas vbp2 vbs on off pulse pulse_b vdd vss
 
 * GATE COUPLING
 * Cc2 of about 22 pF and Rb2 of about 47 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
@@ -46,4 +46,21 @@ xcomp0 gbs vss cap_cmim w=60u l=60u
 xcomp1 gbs vss cap_cmim w=60u l=60u
 xcomp2 gbs vss cap_cmim w=60u l=60u
 xcomp3 gbs vdd cap_cmim w=60u l=60u
+
+* POWER-DOWN
+* Each output device's gate at its source
+xg2_off g2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvcas_off vcas off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgb2_off gb2 on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgbs_off gbs on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* WAKE
+* Rb2, Rfb and Rfs bypassed during the pulse, so Cc2 and both gate filters charge in well under a
+* microsecond
+xrb2_wake_n g2 pulse vbn2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrb2_wake_p g2 pulse_b vbn2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrfb_wake_n gb2 pulse vbp2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrfb_wake_p gb2 pulse_b vbp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrfs_wake_n gbs pulse vbs vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrfs_wake_p gbs pulse_b vbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lna_cancel

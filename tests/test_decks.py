@@ -59,6 +59,6 @@ def test_swapped_paths_read_with_their_signs(bench, tmp_path):
 @pytest.mark.parametrize("bench", ["outg", "biasmatch"])
 def test_a_core_without_its_pins_fails(bench, tmp_path):
     core = tmp_path / "short.spice"
-    core.write_text(CORE.read_text().replace("+ test_in\n", "\n"))
+    core.write_text(CORE.read_text().replace("+ test_in en\n", "\n"))
     with pytest.raises(SimulationError):
         run(bench, tmp_path / "run", core)

@@ -1,0 +1,53 @@
+* lna_wake
+.subckt lna_wake en iref_gate on off pulse pulse_b vdd vss
+
+* ENABLE BUFFER
+xen_p en_inverted en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_n en_inverted en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xon_p on en_inverted vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xon_n on en_inverted vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* off drives the 60 um PMOS switch of the inverter
+xoff_p off on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xoff_n off on vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* POWER-ON DETECTOR
+* hold stays high until vdd/2 turns the sense device on, near 0.8 V. The divider is cut in power-down,
+* where off resets the delay anyway, so it draws nothing asleep and about 2 uA awake.
+xpor_switch por_top off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpor_upper por_top por_mid vss rhigh w=0.5u l=120u
+xpor_lower por_mid vss vss rhigh w=0.5u l=120u
+xpor_sense hold por_mid vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpor_load hold vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+
+* RESET
+* reset is high while en is low or the detector holds
+xreset_pa reset_mid off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xreset_pb reset_b hold reset_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xreset_na reset_b off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset_nb reset_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset_p reset reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xreset_n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* DELAY
+* The capacitor hangs from vdd and starts there, and a long copy of the reference finger discharges it at
+* about 0.4 uA. The pulse ends when it has fallen by the source-gate voltage of the sense PMOS at the
+* 1.7 uA of its sink, so the length follows the reference current and a threshold, not the supply.
+* While reset is high, a strong switch holds the capacitor at vdd and another clears the detector.
+xdelay_reset delay reset_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xdelay_cap delay vdd cap_cmim w=55u l=55u
+xdelay_sink delay iref_gate vss vss sg13_lv_nmos w=1u l=16u ng=1
+xdetect det delay vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xdetect_sink det iref_gate vss vss sg13_lv_nmos w=1u l=4u ng=1
+xdetect_reset det reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* PULSE
+* pulse is high while en is high and the detector has not fired
+xdet_p det_b det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdet_n det_b det vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpulse_pa pulse_b on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpulse_pb pulse_b det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpulse_na pulse_b on pulse_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpulse_nb pulse_mid det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpulse_p pulse pulse_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpulse_n pulse pulse_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends lna_wake
