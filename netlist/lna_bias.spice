@@ -164,6 +164,7 @@ xmirror_out servo_out mirror vss vss sg13_lv_nmos w=3u l=16u ng=1
 * through rfs, and no current runs back through the input pair into the mirror.
 xservo_on_n servo_out on vbs vss sg13_lv_nmos w=1u l=0.13u ng=1
 xservo_on_p servo_out off vbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
 * POWER-DOWN
 * Every mirror and the servo are cut at their gates: the NMOS gates to vss, the PMOS gates to vdd.
 xref_off iref_gate off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -178,12 +179,13 @@ xcascode_wake_n vcas_unfiltered pulse vcas vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcascode_wake_p vcas_unfiltered pulse_b vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SERVO PRESET
-* During the pulse the servo output is held at the gate voltage of a 1:48 copy of Mbs that carries
-* 1/48 of the servo share at mid-code (about 15 uA), so after the pulse the servo corrects only the
-* code's part of the share instead of slewing the Mbs gate from vdd at 1.5 uA.
+* During the pulse the servo output is held at the gate voltage of a 1:48 copy of Mbs. Its sink is a
+* 4 um copy of an M2 finger on vbn2, so its current follows the code as the servo share does (about a
+* 48th of it), and after the pulse the servo corrects some 20 mV at most instead of slewing the Mbs gate
+* down from vdd at 1.5 uA.
 xpreset preset preset vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xpreset_switch preset pulse preset_foot vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpreset_sink preset_foot iref_gate vss vss sg13_lv_nmos w=9u l=4u ng=9
+xpreset_sink preset_foot vbn2 vss vss sg13_lv_nmos w=4u l=0.2u ng=1
 xpreset_n vbs pulse preset vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpreset_p vbs pulse_b preset vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lna_bias

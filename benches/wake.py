@@ -1,0 +1,56 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gerlna.bench import corner_from_environment, print_figures
+from gerlna.ngspice import SimulationError
+from gerlna.sleep import (HOLD, LEVEL, LIMIT, OFFSET, SLEEP, TONE_STEP, TONE, Wake, pulse_end, window_gain,
+                          windows)
+
+# STATES AT THE WAKE
+# X above and below its operating point, every other net at one rail, and the two ends of the code range,
+# where the servo's share lies furthest from its preset.
+STATES = [(OFFSET, "vdd", 15), (-OFFSET, "vss", 0), (OFFSET, "vss", 0), (-OFFSET, "vdd", 15)]
+PERIODS = 40
+
+corner = corner_from_environment()
+vdd = corner["vdd"]
+folder = Path(os.environ.get("SIGNOFF_DIR") or "build/wake")
+title = "gerlna wake from a long sleep, code held on the pins"
+macros = {code: Wake(title, corner, code, folder / f"code{code}") for code in sorted({code for *_, code in STATES})}
+
+figures, worst = {}, None
+for offset, rail, code in STATES:
+    name = f"x{'above' if offset > 0 else 'below'}_{rail}_code{code}"
+    macro = macros[code]
+    stimulus, initial, stop = macro.asleep(offset, vdd if rail == "vdd" else 0.0)
+    time, waves = macro.run(stimulus, stop, initial, name=name)
+    settle = macro.settling(time, waves, SLEEP)
+    last = max(settle, key=settle.get)
+    end = pulse_end(time, waves["pulse"], vdd)
+    x_left = float(np.interp(end, time, waves["in"]) - waves["in"][-1])
+    print(f"* {name}: {last} settles last, {settle[last] * 1e6:.3f} us after en rises; the pulse ends at "
+          f"{(end - SLEEP) * 1e6:.3f} us with X {x_left * 1e3:.3f} mV from its final value")
+    figures[f"{name}_us"] = settle[last] * 1e6
+    figures[f"{name}_x_mv"] = x_left * 1e3
+    if worst is None or settle[last] > worst[0]:
+        worst = (settle[last], offset, rail, code)
+
+# GAIN RIGHT AFTER THE WAKE TIME
+# The worst state again, with a 30 MHz tone from the wake time and once more at the end, when settled.
+wake_time, offset, rail, code = worst
+macro = macros[code]
+stimulus, initial, stop = macro.asleep(offset, vdd if rail == "vdd" else 0.0)
+first, settled = SLEEP + wake_time, stop - PERIODS / TONE
+if settled < first + PERIODS / TONE:
+    raise SimulationError(f"a wake time of {wake_time * 1e6:.2f} us leaves no settled window before the end")
+stimulus.emf = windows([first, settled], PERIODS, LEVEL)
+time, waves = macro.run(stimulus, stop, initial, max_step=TONE_STEP, name="tone")
+gain_wake = window_gain(time, waves["out"], waves["src"], first, PERIODS)
+gain_settled = window_gain(time, waves["out"], waves["src"], settled, PERIODS)
+
+print_figures({**figures, "x_pulse_end_mv": max(abs(value) for key, value in figures.items() if key.endswith("_x_mv")),
+               "gain_wake_db": gain_wake, "gain_settled_db": gain_settled,
+               "gain_step_db": abs(gain_wake - gain_settled), "wake_us": wake_time * 1e6})
