@@ -268,3 +268,59 @@ Not checked by the reviewer, and covered here: recovery from code 0 to code 15 w
 ``function`` rows), servo settling and start-up with the smaller currents (``startup`` and ``servo_stability``
 rows), the held-code rejection (``held_cancellation`` row), the area (``core_area`` stretch row) and supply
 rejection (``supply_rejection`` stretch row).
+
+Review of the power-down revision
+---------------------------------
+
+The half-current design (commit dd496c9) was measured again on a clean clone and on the extraction, and one
+reviewer with the specification, the plan of the revision and the landed design worked its limits, errors and
+mode changes by hand. The last column names what now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With a series switch under Mn1 alone, Mp1 pulls X toward vdd through a sleep, so X wakes 0.2 to 0.5 V
+       from its operating point, and a 0.3 V start is still 22 mV off after a 2 us pulse. Through Rb2 Cc2 that
+       moves out by 0.1 V and the servo runs off as at power-up. The live half also leaks about 1 uA at 85 C.
+     - high
+     - Both halves of the inverter are cut, so X keeps its charge on the 1 nF. The wake pulse is timed from
+       the reference current and lasts 4.5 to 5.3 us, and a small gate across Rf speeds X while Y sits at a
+       rail.
+     - ``wake`` row at every corner, from X 0.4 V above and below its operating point, with X at the pulse's
+       end printed; ``off_current`` row 20 us after en falls.
+   * - 23
+     - A voltage held on the servo's capacitor belongs to the last wake's code and droops at 85 C, so after a
+       long sleep the servo wakes at a rail, and the step from code 0 to 15 needs about 10 us of the servo.
+     - high
+     - The trim wait stays 20 us. The Mbs gate is pulled to vdd in power-down, and during the pulse the
+       servo output is held by a preset whose current follows the code. The servo loop's gain is under -7 dB
+       at every frequency while the preset holds it, so no second stability case arises.
+     - ``wake`` row with every net of the macro, the Mbs gate among them, started at each rail, at codes 0
+       and 15; ``function`` rows at every corner with the 20 us waits.
+   * - 24
+     - An RC delay on the edge of en gives no pulse after a 100 ns low, nor on a 20 us supply ramp with en
+       tied high, and the macro then restarts as at power-up.
+     - high
+     - The pulse follows a level: while en is low or the power-on detector holds, a strong switch holds the
+       delay capacitor at vdd. The delay ends at a threshold set by a PMOS at a mirrored current.
+     - ``wake_sequences`` row (``enable`` bench): en low for 50 ns and 300 ns, and power-ups on 20 us and
+       100 us supply ramps with the reference up first.
+   * - 25
+     - The reference diode's gate is the iref pin, so pulling it to vss sinks the chip reference's 20 uA, and
+       an ideal source forced into an opened pin wakes the macro from a state no chip has.
+     - high
+     - A series switch opens the pin from the diode and the mirror gates are pulled to vss. Every bench that
+       toggles en drives iref from a PMOS mirror on the chip's always-on supply.
+     - ``off_reference`` row at the four corners, and at ff, 1.32 V, 85 C in ``signoff/gerlna_leakage.toml``.
+   * - 26
+     - The CI record of revision 3 was 179.6 CPU-minutes, and the new benches and devices add 10 to 20%.
+     - medium
+     - The CPU budget is held on the machine that runs CI and recorded with each landing.
+     - CPU and wall time of CI in ``doc/runtime.rst``.

@@ -22,8 +22,9 @@ SKIP = 5            # periods of a tone left out at its start
 SETTLE_STEP = 20e-9
 TONE_STEP = 20e-9
 
-# Nets of the core and of the top that every wake must settle
-NODES = ["in", "xdut.y", "out", "xdut.vbs", "xdut.xcore.vbn2", "xdut.xcore.vcas", "xdut.xcore.vbp2",
+# X, out and the bias nets that every wake must settle. Y is left out: it carries X's error times the
+# inverter's gain and reaches out only through Cc3, and out is in the list.
+NODES = ["in", "out", "xdut.vbs", "xdut.xcore.vbn2", "xdut.xcore.vcas", "xdut.xcore.vbp2",
          "xdut.xcore.vg3", "xdut.xcore.iref_gate"]
 # Gates inside the blocks, named block.net in the schematic and block_net in the extraction
 INNER = [("xbias", "pbias"), ("xcancel", "g2"), ("xcancel", "gb2"), ("xcancel", "gbs"), ("xadder", "g3")]
