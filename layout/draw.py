@@ -224,10 +224,11 @@ def resistor(canvas, name, kind, width, length, nets):
     return Item(name, cell, pins)
 
 
-def mim(canvas, name, side, nets, lead=True):
+def mim(canvas, name, side, nets, lead=True, left=False):
     """MIM capacitor with both plates brought down to Metal3 pads below it. nets is (top, bottom).
 
-    Without lead, the top plate has no pad and is reached through a neighbour's plate.
+    Without lead, the top plate has no pad and is reached through a neighbour's plate. With left, the
+    top-plate lead is at the left edge beside the bottom-plate tab, so both pads lie at the left end.
     """
     s = um(side)
     pcell = canvas.pcell("cmim", w="%gu" % side, l="%gu" % side)
@@ -236,14 +237,14 @@ def mim(canvas, name, side, nets, lead=True):
     top, bottom = nets
     pad = 1600
     # bottom plate tab on Metal5
-    bx0 = 0
+    bx0 = 3000 if left else 0
     canvas.box(cell, "M5", bx0, -600, bx0 + pad, -2000 - pad)
     canvas.via(cell, "M3", "M5", bx0, -2000 - pad, bx0 + pad, -2000)
     pins = [(bottom, "M3", db.Box(bx0, -2000 - pad, bx0 + pad, -2000), bx0 + pad // 2 - STUB // 2,
              bx0 + pad // 2 + STUB // 2)]
     if lead:
         # top plate lead on TopMetal1, down to a Metal5 island
-        tx1 = s - 480
+        tx1 = 2480 if left else s - 480
         tx0 = tx1 - 2000
         canvas.box(cell, "TM1", tx0, 1480, tx1, -2000 - pad - 200)
         canvas.box(cell, "M5", tx0, -2000 - pad - 200, tx1, -1800)

@@ -13,9 +13,9 @@ from layout.draw import Canvas, mos, resistor, mim, tap  # noqa: E402
 from layout.route import Row, Plan  # noqa: E402
 
 PORTS = ["vdd", "vss", "in", "fb", "cin", "y", "ain", "out", "vbs_drive", "vbs_load",
-         "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in"]
+         "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in", "en"]
 JOINS = [("in", "fb", "cin"), ("y", "ain"), ("vbs_drive", "vbs_load")]
-TOP_PORTS = ["vdd", "vss", "in", "out", "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in"]
+TOP_PORTS = ["vdd", "vss", "in", "out", "iref", "trim3", "trim2", "trim1", "trim0", "test_en", "test_in", "en"]
 
 # DEVICES
 # Every kind, net and size comes from the schematic. Inner nets of the blocks keep their own names.
@@ -37,9 +37,11 @@ def whole(*names):
 # PLACEMENT
 # A transistor entry is (name, fingers) and takes that many of its fingers. ("dummy", name, fingers)
 # draws a piece of the same finger geometry with every terminal on the rail, which LVS drops.
-# Resistors and capacitors are entered by name.
+# Resistors and capacitors are entered by name. A group's ties are substrate taps (ptap1) or well taps
+# (ntap1, ntap1:net for a well of its own); a transmission gate takes ptap1|ntap1, a substrate tap before
+# its NMOS and a well tap after its PMOS.
 UNITS = matching(r"xbias\.xunit\d+")
-REFERENCE = ["xbias.xref", "xbias.xpbias_sink", "xbias.xfollower_sink"]
+REFERENCE = ["xbias.xref", "xbias.xpbias_sink", "xbias.xfollower_sink", "xbias.xpreset_sink"]
 DAC_GROUPS = 4
 
 
@@ -96,6 +98,10 @@ def common_centroid(main, replicas):
 MB2_PIECE = 20
 
 
+def of_kind(kind, names):
+    return [name for name in names if MOS[name].kind == kind]
+
+
 def trim_logic(*parts):
     return ["xbias.xtrim%d_%s" % (bit, part) for bit in range(4) for part in parts]
 
@@ -108,14 +114,25 @@ def mb2_rows():
     return ("ntap1", rows[0]), ("ntap1", rows[1] + whole("xcancel.xmbs"))
 
 
+# Power-down and wake switches of the bias and of the output devices' gates, beside the wake logic
+SWITCHES = ["xbias.xref_switch", "xbias.xref_off", "xbias.xvbn2_off", "xbias.xvg3_off", "xbias.xpbias_off",
+            "xbias.xvbp2_off", "xbias.xcascode_wake_n", "xbias.xcascode_wake_p", "xcancel.xvcas_off",
+            "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_switch", "xbias.xpreset_n",
+            "xbias.xpreset_p", "xcancel.xgb2_off", "xcancel.xrfb_wake_n", "xcancel.xrfb_wake_p",
+            "xcancel.xgbs_off", "xcancel.xrfs_wake_n", "xcancel.xrfs_wake_p"]
+WAKE = matching(r"xwake\.\w+")
+
 GROUPS = dac_groups()
 GROUPS["mb2a"], GROUPS["mb2b"] = mb2_rows()
 GROUPS.update({
     "m2": common_centroid("xcancel.xm2", matching(r"xbias\.xreplica\d*")),
     "m2b": common_centroid("xcancel.xm2b", matching(r"xbias\.xreplica_cascode\d*")),
     "m3": common_centroid("xadder.xm3", ["xbias.xfollower"]),
-    "inverter_n": ("ptap1", whole("xmatch.xmn")),
-    "inverter_p": ("ntap1", whole("xmatch.xmp")),
+    "inverter_n": ("ptap1", whole("xmatch.xswitch_n", "xmatch.xmn")),
+    "inverter_p": ("ntap1", whole("xmatch.xmp", "xmatch.xswitch_p")),
+    "rf_wake": ("ptap1|ntap1", whole("xmatch.xrf_wake_n", "xmatch.xrf_wake_p")),
+    "g2_wake": ("ptap1|ntap1", whole("xcancel.xg2_off", "xcancel.xrb2_wake_n", "xcancel.xrb2_wake_p")),
+    "g3_wake": ("ptap1|ntap1", whole("xadder.xg3_off", "xadder.xrb3_wake_n", "xadder.xrb3_wake_p")),
     "bias_n": ("ptap1", whole("xbias.xcascode_diode", "xbias.xlevel_diode", "xbias.xmirror_diode",
                               "xbias.xmirror_out")),
     "logic_n": ("ptap1", whole(*trim_logic("invn", "bufn"))),
@@ -126,6 +143,11 @@ GROUPS.update({
                               "xbias.xcascode_source", "xbias.xcascode_offset", "xbias.xlevel_source",
                               "xbias.xtail")),
     "servo": ("ntap1:tail", whole("xbias.xinput_sense", "xbias.xinput_ref")),
+    "switch_n": ("ptap1", whole(*of_kind("nmos", SWITCHES))),
+    "switch_p": ("ntap1", whole(*of_kind("pmos", SWITCHES))),
+    "wake_n": ("ptap1", whole(*of_kind("nmos", WAKE))),
+    "wake_p": ("ntap1", whole(*of_kind("pmos", WAKE))),
+    "divider": (None, ["xwake.xpor_upper", "xwake.xpor_lower"]),
     "res0": (None, ["xbias.xcascode_resistor", "xbias.xlevel_resistor", "xbias.xcascode_filter"]),
     "res1": (None, ["xcancel.xrfb", "xcancel.xrfs"]),
     "sense": (None, ["xbias.xsense_resistor"]),
@@ -136,14 +158,15 @@ GROUPS.update({
     "cc3": (None, matching(r"xadder\.xcc3\w", PASSIVES)),
     "comp": (None, matching(r"xcancel\.xcomp\d+", PASSIVES)),
     "caps": (None, ["xcancel.xcfba", "xcancel.xcfbb", "xbias.xcascode_cap0", "xbias.xcascode_cap1",
-                    "xbias.xsense_cap"]),
+                    "xbias.xsense_cap", "xwake.xdelay_cap"]),
 })
 
 # Rows from the bottom. Groups in one row stand GROUP_GAP apart, which also keeps the servo's
-# tail well and its buried layer clear of the NMOS and of the wells on vdd. The bias rows and the Mb2
-# row lie beneath the plates of the servo compensation and of the filter capacitors, whose bottom
-# plates are all on vdd or vss. The signal path takes the upper rows: M2 under its Cc2 units, then the
-# inverter and Rf between the X and Y halves, then M3 under its Cc3 units.
+# tail well and its buried layer clear of the NMOS and of the wells on vdd. The bias rows, the wake logic
+# with the bias switches and the Mb2 row lie beneath the plates of the servo compensation and of the
+# filter and delay capacitors, whose bottom plates are all on vdd or vss. The signal path takes the upper
+# rows: M2 and the gates on g2 under its Cc2 units, then the inverter with its series switches and Rf with
+# its gate between the X and Y halves, then M3 and the gates on g3 under its Cc3 units.
 ROWS = [
     ["comp"],
     ["dac0"],
@@ -154,31 +177,52 @@ ROWS = [
     ["caps"],
     ["res0", "logic_n", "logic_p", "servo"],
     ["mb2a", "sense", "mb2b"],
-    ["rb2", "m2"],
+    ["divider"],
+    ["wake_n", "wake_p", "switch_n", "switch_p"],
+    ["rb2", "g2_wake", "m2"],
     ["cc2"],
-    ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback"],
-    ["rb3", "m3", "m2b"],
+    ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback", "rf_wake"],
+    ["rb3", "g3_wake", "m3", "m2b"],
     ["cc3"],
 ]
 GROUP_GAP = 6000
 
 # Rows pushed to the right end, next to the trunks, so that their signal tracks stay short
-RIGHT = ["rb2_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback", "rb3_m3_m2b", "mb2a_sense_mb2b"]
+RIGHT = ["rb2_g2_wake_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback_rf_wake",
+         "rb3_g3_wake_m3_m2b", "mb2a_sense_mb2b"]
 
 # Bias rows whose channels run Metal4 tracks over the Metal2 ones. The signal rows keep one layer, so
 # no bias track lies over a signal track, and the channels above the g2 and g3 buses stay clear of Metal4.
-STACKED = ["dac0", "dac1", "dac2", "dac3", "res0_logic_n_logic_p_servo", "res1_bias_n_bias_p", "caps", "comp"]
+STACKED = ["dac0", "dac1", "dac2", "dac3", "res0_logic_n_logic_p_servo", "res1_bias_n_bias_p", "caps", "comp",
+           "divider", "wake_n_wake_p_switch_n_switch_p"]
+
+# The filter capacitor row is wider than the others: its last unit, whose pads are both at its left end,
+# reaches over the first trunk columns, which below the signal rows carry only supply and bias nets.
+REACH = ["caps"]
+LEFT_LEAD = ["xwake.xdelay_cap"]
 
 # Capacitor rows with device rows beneath their plates. The devices and their channels use Metal4 at
 # most, and no capacitor pad lies under another capacitor's plate.
 OVER = ["comp", "caps"]
-UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_logic_p_servo", "mb2a_sense_mb2b"]
+UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_logic_p_servo", "mb2a_sense_mb2b",
+         "divider", "wake_n_wake_p_switch_n_switch_p"]
 
 # PRIVATE NETS
 # g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
 # reaching the gates and Rb ends below it and one Cc bottom-plate tab above it.
-PRIVATE = {"g2": "rb2_m2", "g3": "rb3_m3_m2b"}
+PRIVATE = {"g2": "rb2_g2_wake_m2", "g3": "rb3_g3_wake_m3_m2b"}
 BUS = 400
+
+# DRAWN END FOR END
+# Drain and source, or a resistor's ends, exchanged, which LVS permutes. Each series switch has its source
+# bar beside the inverter's, Rf has its fb end towards the trunks, so the fb track starts at its end, and the
+# Rf gate has fb on the source stub, away from its gate stub.
+FLIPPED = ["xmatch.xswitch_n", "xmatch.xswitch_p", "xmatch.xrf", "xmatch.xrf_wake_n", "xmatch.xrf_wake_p"]
+
+# SERIES SWITCHES
+# The source bars of the inverter and of its switch are joined on Metal2, so the inverter's sources take
+# no track beside X and Y.
+SERIES = ["source_n", "source_p"]
 
 # COUPLING FIELDS
 # The units of Cc2 and of Cc3 are joined plate to plate: bottom plates on Metal5, top plates on
@@ -197,11 +241,13 @@ TRACK = {"vdd": 2000, "vss": 2000, "out": 1000, "d2": 1000}
 TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain", "out")}
 TRUNK = {"vdd": 4000, "vss": 4000, "out": 1200}
 TRUNK_SPACE = {"y": 2400, "ain": 2400}
-# A trunk on vss parts the X nets from the Y nets, and the test pins and vdd part Y from out.
-TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "vdd", "out", "vbs_drive", "vbs_load",
-               "iref", "trim3", "trim2", "trim1", "trim0"] + [
+# A trunk on vss parts the X nets from the Y nets, and the test pins, the enable and its controls and vdd
+# part Y from out.
+TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "en", "on", "off", "pulse", "pulse_b",
+               "vdd", "out", "vbs_drive", "vbs_load", "iref", "trim3", "trim2", "trim1", "trim0"] + [
+    "iref_gate", "preset_foot", "delay", "por_top", "por_mid",
     "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
-    "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "en_b",
+    "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "servo_out", "en_b",
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0_on", "trim1_on", "trim2_on", "trim3_on",
 ] + [MOS[unit].nets[0] for unit in UNITS]
 
@@ -217,9 +263,9 @@ def items_of(canvas, row_name, tie, entries):
         count[0] += 1
         return "%s_%d" % (row_name, count[0])
 
-    def add_tie():
+    def add_tie(last=False):
         if tie:
-            kind, _, net = tie.partition(":")
+            kind, _, net = tie.split("|")[-1 if last else 0].partition(":")
             drawn.append(tap(canvas, name(), kind, net or ("vss" if kind == "ptap1" else "vdd")))
 
     add_tie()
@@ -232,9 +278,10 @@ def items_of(canvas, row_name, tie, entries):
                 if device.width != device.length:
                     raise ValueError("%s is not square" % entry)
                 lead = row_name not in FIELDS or entry == entries[-1]
-                drawn.append(mim(canvas, name(), device.width, device.nets, lead=lead))
+                drawn.append(mim(canvas, name(), device.width, device.nets, lead=lead, left=entry in LEFT_LEAD))
             else:
-                drawn.append(resistor(canvas, name(), device.kind, device.width, device.length, device.nets))
+                nets = device.nets[::-1] if entry in FLIPPED else device.nets
+                drawn.append(resistor(canvas, name(), device.kind, device.width, device.length, nets))
             continue
         if entry[0] == "dummy":
             device = MOS[entry[1]]
@@ -242,6 +289,8 @@ def items_of(canvas, row_name, tie, entries):
         else:
             device = MOS[entry[0]]
             nets, fingers = device.nets, entry[1]
+            if entry[0] in FLIPPED:
+                nets = nets[::-1]
             FINGERS[entry[0]] = FINGERS.get(entry[0], 0) + fingers
         gate_stubs = GATE_STUBS.get(entry[0]) if entry[0] != "dummy" else None
         item = mos(canvas, name(), device.kind, device.width, device.length, fingers, nets, body=device.body,
@@ -251,7 +300,7 @@ def items_of(canvas, row_name, tie, entries):
             since = 0
         drawn.append(item)
         since += item.bbox.width()
-    add_tie()
+    add_tie(last=True)
     tallest = max(item.bbox.height() for item in drawn if not item.centred)
     for item in drawn:
         if item.centred:
@@ -269,7 +318,7 @@ def draw(canvas):
             items += [GROUP_GAP] if items else []
             items += items_of(canvas, group, tie, entries)
         rows.append(Row("_".join(groups), items))
-    widest = max(row.width for row in rows)
+    widest = max(row.width for row in rows if row.name not in REACH)
     for row in rows:
         if row.name in RIGHT:
             shift = widest - row.width
@@ -281,14 +330,22 @@ def draw(canvas):
     for name in PASSIVES:
         if PLACED.count(name) != 1:
             raise ValueError("%s is drawn %d times" % (name, PLACED.count(name)))
-    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=PRIVATE, trunk_space=TRUNK_SPACE,
-                stacked=STACKED, over=OVER, under=UNDER)
+    plan = Plan(canvas, core, TRACK, TRUNK, TRACK_SPACE, private=list(PRIVATE) + SERIES,
+                trunk_space=TRUNK_SPACE, stacked=STACKED, over=OVER, under=UNDER, reach=REACH)
     plan.place(rows, PORTS, TRUNK_ORDER)
     for row in rows:
         if row.name in FIELDS:
             bridges(canvas, core, plan, row)
     for net, row in PRIVATE.items():
         bus(canvas, core, plan, net, plan.spans[row][1] + 400)
+    for net in SERIES:
+        bars = {(pin.bottom, pin.top) for _, pin, _, _ in plan.pins[net]}
+        if len(bars) != 1:
+            raise ValueError("the source bars of %s are not in line" % net)
+        (y0, y1), = bars
+        x0 = min(pin.left for _, pin, _, _ in plan.pins[net])
+        x1 = max(pin.right for _, pin, _, _ in plan.pins[net])
+        canvas.box(core, "M2", x0, y0, x1, y1)
 
     # NAMED INNER NETS
     # The DAC units of one group are interchangeable to LVS, so their drains are named here for the

@@ -35,7 +35,7 @@ class Row:
 
 class Plan:
     def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=(), trunk_space=None,
-                 stacked=(), over=(), under=()):
+                 stacked=(), over=(), under=(), reach=()):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
@@ -46,6 +46,7 @@ class Plan:
         self.stacked = set(stacked)     # rows whose channel holds Metal4 tracks over the Metal2 ones
         self.over = set(over)           # capacitor rows whose plates reach over the rows after them
         self.under = set(under)         # rows that may lie under those plates
+        self.reach = set(reach)         # capacitor rows whose plates may reach over the trunk columns
         self.ceiling = 0                # top of the plates laid so far
         self.tracks = {}    # net: bottom, top and metal of its track in each channel
         self.stubs = {}     # net: its first Metal3 stub, where an inner net is named
@@ -100,7 +101,7 @@ class Plan:
             else:
                 free.append(net)
 
-        x = max(row.width for row in rows) + 3000
+        x = max(row.width for row in rows if row.name not in self.reach) + 3000
         previous = None
         for column in columns:
             width = max(self.trunk_width.get(net, 400) for net in column)
