@@ -174,10 +174,10 @@ ROWS = [
     ["dac2"],
     ["dac3"],
     ["res1", "bias_n", "bias_p"],
+    ["divider"],
     ["caps"],
     ["res0", "logic_n", "logic_p", "servo"],
     ["mb2a", "sense", "mb2b"],
-    ["divider"],
     ["wake_n", "wake_p", "switch_n", "switch_p"],
     ["rb2", "g2_wake", "m2"],
     ["cc2"],
@@ -240,6 +240,10 @@ TAP_PITCH = 24000   # a tie at least this often keeps every diffusion within the
 TRACK = {"vdd": 2000, "vss": 2000, "out": 1000, "d2": 1000}
 TRACK_SPACE = {net: 2400 for net in ("in", "fb", "cin", "y", "ain", "out")}
 TRUNK = {"vdd": 4000, "vss": 4000, "out": 1200}
+# Quiet trunks are 0.3 um wide, as they carry only gate charge; those that carry a current from row to row
+# keep 0.4 um.
+TRUNK.update({net: 400 for net in ("d2", "out_ref", "replica_drain", "vbn2", "vbp2", "level", "cascode_foot",
+                                   "pbias", "iref", "iref_gate", "preset_foot")})
 TRUNK_SPACE = {"y": 2400, "ain": 2400}
 # A trunk on vss parts the X nets from the Y nets, and the test pins, the enable and its controls and vdd
 # part Y from out.

@@ -2,10 +2,10 @@ import klayout.db as db
 
 from .draw import GRID
 
-TRACK_SPACE = 400
+TRACK_SPACE = 300     # between quiet tracks, above the 0.24 um of wide Metal2 and Metal4
 TRUNK_SPACE = 600
-INNER_TRUNK_SPACE = 400     # between two columns of quiet nets, above the 0.24 um of wide Metal3
-ROW_MARGIN = 800     # between a row's lowest shape and its channel
+INNER_TRUNK_SPACE = 300     # between two columns of quiet nets, above the 0.24 um of wide Metal3
+ROW_MARGIN = 500     # between a row's lowest shape and its channel
 WELL_MERGE = 3000    # wells of one net closer than this are drawn as one
 
 
@@ -104,13 +104,13 @@ class Plan:
         x = max(row.width for row in rows if row.name not in self.reach) + 3000
         previous = None
         for column in columns:
-            width = max(self.trunk_width.get(net, 400) for net in column)
+            width = max(self.trunk_width.get(net, 300) for net in column)
             quiet = not any(self.wide(net) for net in column)
             space = max(self.trunk_space.get(net, INNER_TRUNK_SPACE if quiet else TRUNK_SPACE) for net in column)
             if previous:
                 x += max(previous, space)
             for net in column:
-                self.trunks[net] = [x, x + self.trunk_width.get(net, 400)]
+                self.trunks[net] = [x, x + self.trunk_width.get(net, 300)]
             x += width
             previous = space
 
@@ -143,6 +143,12 @@ class Plan:
                 if pin[0] in weight:
                     weight[pin[0]] += 1
         nets.sort(key=lambda net: -weight[net])
+        # A net that reaches only ties in this row carries no current there and takes a plain track
+        tied = {net for net in nets
+                if all(item.centred for item, _ in row.x for pin in item.pins if pin[0] == net)}
+
+        def tw(net):
+            return 300 if net in tied else self.tw(net)
 
         # TRACKS
         # In a stacked channel each net goes to the shallower of the Metal2 and Metal4 stacks. The
@@ -153,12 +159,12 @@ class Plan:
         for net in nets:
             metal = min(metals, key=lambda m: depth[m])
             offset[net] = (metal, depth[metal])
-            depth[metal] += self.tw(net) + self.ts(net)
+            depth[metal] += tw(net) + self.ts(net)
         base = y + max(depth.values()) + ROW_MARGIN
         track = {}
         for net, (metal, down) in offset.items():
             t = base - ROW_MARGIN - down - self.ts(net) // 2
-            track[net] = (t - self.tw(net), t, metal)
+            track[net] = (t - tw(net), t, metal)
 
         spans = {net: [] for net in nets}
         wells = []
