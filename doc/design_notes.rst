@@ -797,3 +797,44 @@ the M2 row (13 um), the inverter and Rf row (27 um) and the M3 and M2b row (28.6
 row is met with 2.3% to spare. A further cut would need rows beneath the Cc2 and Cc3 fields, which puts
 wiring under g2 and g3, or ports on more than one edge, so that the 17 port trunks no longer run the full
 height and more inner nets can share their columns.
+
+Floorplan with the power-down pin
+---------------------------------
+
+The power-down pin (commit aa65193) added 60 transistors, two 120 um rhigh units and the 55 um delay
+capacitor. Drawn into the rows of the half-current core (commit 9fddece), the core was 293.4 um by 360.2 um
+and missed the 0.10 mm2 stretch row. The delay capacitor, placed with the filter capacitors, made their row
+5 um taller and, as its sixth unit, 267.2 um wide against 247.8 um for the MIM rows; it reaches over the
+first trunk columns, which below the signal rows carry only vss and bias nets, with both its pads at its left
+end, so the row sets no width. The wake logic, the bias switches and the power-on divider overflowed the
+filter plates by 8.3 um. The switches added tracks to the g2, inverter and g3 channels (4.5, 2.8 and
+2.1 um, and the 10 um fingers of the inverter's PMOS switch 0.8 um of row), and four trunk columns (3.2 um).
+
+At commit fe494b5 quiet channel tracks stand 0.3 um apart instead of 0.4 um, rows 0.5 um from their channels
+instead of 0.8 um, and quiet trunks are 0.3 um wide at 0.3 um, while the trunks that carry a current from row
+to row keep 0.4 um. Every spacing stays above the 0.24 um of wide metal, and the signal nets keep their
+2.4 um. A supply net that reaches only ties in a row takes a plain track there (vdd in the M2 row, for the
+well of the PMOS gate on g2), and the divider lies beneath the compensation plates.
+
+Each figure is from ``signoff run signoff/gerlna_core.toml`` at its commit, which ended SIGNOFF PASS with the
+cc2_on_in fault caught; ``signoff run signoff/gerlna_top.toml`` passed at the same commits. The wiring
+capacitance is from the extraction of that run (``build/signoff/gerlna_core/netlists/gerlna_core.spice``):
+X is that of in, fb and cin to every net but each other, as the top joins them, and Y that of y and ain.
+
++---------+----------------+------------+---------+---------+---------+---------+---------+
+| Commit  | Size (um)      | Area (um2) | in (fF) | fb (fF) | y (fF)  | X (fF)  | Y (fF)  |
++=========+================+============+=========+=========+=========+=========+=========+
+| dd496c9 | 290.2 x 336.7  | 97,722     | 36.3    | 27.8    | 35.3    | 102.5   | 83.6    |
++---------+----------------+------------+---------+---------+---------+---------+---------+
+| 9fddece | 293.4 x 360.2  | 105,689    | 36.9    | 31.6    | 41.3    | 106.4   | 89.6    |
++---------+----------------+------------+---------+---------+---------+---------+---------+
+| fe494b5 | 289.9 x 342.7  | 99,352     | 36.1    | 30.7    | 40.6    | 104.5   | 88.7    |
++---------+----------------+------------+---------+---------+---------+---------+---------+
+
+Most of what X and Y gained at fe494b5 is the gate across Rf: fb to y rose from 1.0 to 2.9 fF, X carries
+1.6 fF to pulse and pulse_b and Y 1.0 fF to pulse_b. The inverter's sources meet their switches on one
+Metal2 bar and take no track. Rf is drawn with its fb end towards the trunks and the gate beyond it, so the
+fb track is 8 um shorter than before, while the in and y tracks are 21 um longer, as the row holds the PMOS
+switch and the gate. y carries 5.4 fF to the two source nets, where it met vdd and vss before. The output DC
+level (``core_op``, slow_hot) reads 0.4347 V at both commits against 0.4358 V at dd496c9; no other bench was
+run on them.
