@@ -2,10 +2,10 @@ import klayout.db as db
 
 from .draw import GRID
 
-TRACK_SPACE = 400
+TRACK_SPACE = 300     # between quiet tracks, above the 0.24 um of wide Metal2 and Metal4
 TRUNK_SPACE = 600
-INNER_TRUNK_SPACE = 400     # between two columns of quiet nets, above the 0.24 um of wide Metal3
-ROW_MARGIN = 800     # between a row's lowest shape and its channel
+INNER_TRUNK_SPACE = 300     # between two columns of quiet nets, above the 0.24 um of wide Metal3
+ROW_MARGIN = 500     # between a row's lowest shape and its channel
 WELL_MERGE = 3000    # wells of one net closer than this are drawn as one
 
 
@@ -35,7 +35,7 @@ class Row:
 
 class Plan:
     def __init__(self, canvas, cell, track_width, trunk_width, track_space, private=(), trunk_space=None,
-                 stacked=(), over=(), under=()):
+                 stacked=(), over=(), under=(), reach=()):
         self.canvas = canvas
         self.cell = cell
         self.track_width = track_width
@@ -46,6 +46,7 @@ class Plan:
         self.stacked = set(stacked)     # rows whose channel holds Metal4 tracks over the Metal2 ones
         self.over = set(over)           # capacitor rows whose plates reach over the rows after them
         self.under = set(under)         # rows that may lie under those plates
+        self.reach = set(reach)         # capacitor rows whose plates may reach over the trunk columns
         self.ceiling = 0                # top of the plates laid so far
         self.tracks = {}    # net: bottom, top and metal of its track in each channel
         self.stubs = {}     # net: its first Metal3 stub, where an inner net is named
@@ -100,16 +101,16 @@ class Plan:
             else:
                 free.append(net)
 
-        x = max(row.width for row in rows) + 3000
+        x = max(row.width for row in rows if row.name not in self.reach) + 3000
         previous = None
         for column in columns:
-            width = max(self.trunk_width.get(net, 400) for net in column)
+            width = max(self.trunk_width.get(net, 300) for net in column)
             quiet = not any(self.wide(net) for net in column)
             space = max(self.trunk_space.get(net, INNER_TRUNK_SPACE if quiet else TRUNK_SPACE) for net in column)
             if previous:
                 x += max(previous, space)
             for net in column:
-                self.trunks[net] = [x, x + self.trunk_width.get(net, 400)]
+                self.trunks[net] = [x, x + self.trunk_width.get(net, 300)]
             x += width
             previous = space
 
@@ -142,6 +143,12 @@ class Plan:
                 if pin[0] in weight:
                     weight[pin[0]] += 1
         nets.sort(key=lambda net: -weight[net])
+        # A net that reaches only ties in this row carries no current there and takes a plain track
+        tied = {net for net in nets
+                if all(item.centred for item, _ in row.x for pin in item.pins if pin[0] == net)}
+
+        def tw(net):
+            return 300 if net in tied else self.tw(net)
 
         # TRACKS
         # In a stacked channel each net goes to the shallower of the Metal2 and Metal4 stacks. The
@@ -152,12 +159,12 @@ class Plan:
         for net in nets:
             metal = min(metals, key=lambda m: depth[m])
             offset[net] = (metal, depth[metal])
-            depth[metal] += self.tw(net) + self.ts(net)
+            depth[metal] += tw(net) + self.ts(net)
         base = y + max(depth.values()) + ROW_MARGIN
         track = {}
         for net, (metal, down) in offset.items():
             t = base - ROW_MARGIN - down - self.ts(net) // 2
-            track[net] = (t - self.tw(net), t, metal)
+            track[net] = (t - tw(net), t, metal)
 
         spans = {net: [] for net in nets}
         wells = []
