@@ -41,7 +41,7 @@ def whole(*names):
 # (ntap1, ntap1:net for a well of its own); a transmission gate takes ptap1|ntap1, a substrate tap before
 # its NMOS and a well tap after its PMOS.
 UNITS = matching(r"xbias\.xunit\d+")
-REFERENCE = ["xbias.xref", "xbias.xpbias_sink", "xbias.xfollower_sink", "xbias.xpreset_sink"]
+REFERENCE = ["xbias.xref", "xbias.xpbias_sink", "xbias.xfollower_sink"]
 DAC_GROUPS = 4
 
 
@@ -117,9 +117,9 @@ def mb2_rows():
 # Power-down and wake switches of the bias and of the output devices' gates, beside the wake logic
 SWITCHES = ["xbias.xref_switch", "xbias.xref_off", "xbias.xvbn2_off", "xbias.xvg3_off", "xbias.xpbias_off",
             "xbias.xvbp2_off", "xbias.xcascode_wake_n", "xbias.xcascode_wake_p", "xcancel.xvcas_off",
-            "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_switch", "xbias.xpreset_n",
-            "xbias.xpreset_p", "xcancel.xgb2_off", "xcancel.xrfb_wake_n", "xcancel.xrfb_wake_p",
-            "xcancel.xgbs_off", "xcancel.xrfs_wake_n", "xcancel.xrfs_wake_p"]
+            "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_switch",
+            "xbias.xpreset_sink", "xbias.xpreset_n", "xbias.xpreset_p", "xcancel.xgb2_off", "xcancel.xrfb_wake_n",
+            "xcancel.xrfb_wake_p", "xcancel.xgbs_off", "xcancel.xrfs_wake_n", "xcancel.xrfs_wake_p"]
 WAKE = matching(r"xwake\.\w+")
 
 GROUPS = dac_groups()
