@@ -10,10 +10,10 @@ xmp y in source_p vdd sg13_lv_pmos w=30u l=0.3u ng=10
 
 * POWER-DOWN
 * One switch in each half, so X and Y float and the electrode capacitor keeps its charge through a
-* sleep. Each is under a tenth of 1/gm of its device (about 40 ohm at the slow corners) and drops
-* under 15 mV at 0.28 mA.
-xswitch_n source_n on vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xswitch_p source_p off vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6
+* sleep. Each is about a fortieth of 1/gm of its device (about 10 ohm at the slow corners), because at a
+* tenth the lost gm1 cost 0.8 dB of S11 at slow_hot, and the width costs only a few microns of row.
+xswitch_n source_n on vss vss sg13_lv_nmos w=80u l=0.13u ng=16
+xswitch_p source_p off vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
 * FEEDBACK
 * Rf = 6 kohm: A = 1 + Rf/Rs = 16, and Rs/Rf is 0.07 of the noise factor.
