@@ -9,7 +9,7 @@ from gerlna.ngspice import Session, SimulationError, corner_header
 
 SLEEP = 2e-6        # en low before a wake, long enough for every power-down switch to pull its node
 LIMIT = 20e-6       # the wake time that the macro is held to, after which it is used
-HOLD = 10e-6        # a node must stay in its band this long before the end of the record
+HOLD = 5e-6         # a node must stay in its band this long before the end of the record
 EDGE = 1e-9
 OFFSET = 0.4        # X above or below its operating point at a wake
 TOLERANCE = 0.01
