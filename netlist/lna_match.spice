@@ -22,8 +22,8 @@ xrf fb y vss rppd w=1u l=23u
 xcf fb y cap_cmim w=6u l=6u
 
 * WAKE
-* A small gate across Rf: it is strong only while Y sits at a rail, which is when X is far from its
-* operating point, and it adds under 10 fF at X.
-xrf_wake_n fb pulse y vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrf_wake_p fb pulse_b y vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* A gate across Rf, strong only while Y sits at a rail, which is when X is far from its operating
+* point. At 8 um it wakes the slow_cold corner 1.5 us sooner than at 2 um, for about 10 fF more at X.
+xrf_wake_n fb pulse y vss sg13_lv_nmos w=8u l=0.13u ng=1
+xrf_wake_p fb pulse_b y vdd sg13_lv_pmos w=8u l=0.13u ng=1
 .ends lna_match
