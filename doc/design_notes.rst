@@ -838,3 +838,111 @@ fb track is 8 um shorter than before, while the in and y tracks are 21 um longer
 switch and the gate. y carries 5.4 fF to the two source nets, where it met vdd and vss before. The output DC
 level (``core_op``, slow_hot) reads 0.4347 V at both commits against 0.4358 V at dd496c9; no other bench was
 run on them.
+
+After the switch sizes below were settled (commits 3e70b8f to 02405b7) the core is 289.2 um by 342.7 um,
+99,112 um2, and both configurations still end SIGNOFF PASS.
+
+Power-down and a fast wake
+--------------------------
+
+A low on ``en`` powers the macro down. The trim pins stay driven by the chip and the DAC is static, so a wake
+returns at the held code with nothing to restore. ``lna_wake`` buffers ``en`` into ``on`` and ``off`` and makes
+the wake pulse, and every switch sits in the block that it acts on.
+
++-------------+--------------------------------------------------+-----------------------------------------+
+| Block       | Power-down (``off`` high)                        | Wake pulse (``pulse`` high)             |
++=============+==================================================+=========================================+
+| lna_match   | series switches above Mp1 and below Mn1 open,    | gate across Rf                          |
+|             | so X and Y float on their capacitors             |                                         |
++-------------+--------------------------------------------------+-----------------------------------------+
+| lna_cancel  | g2 and vcas to vss, gb2 and gbs to vdd           | gates across Rb2, Rfb and Rfs           |
++-------------+--------------------------------------------------+-----------------------------------------+
+| lna_adder   | g3 to vss                                        | gate across Rb3                         |
++-------------+--------------------------------------------------+-----------------------------------------+
+| lna_bias    | iref opened from its diode; iref_gate, vbn2 and  | gate across the cascode filter; servo   |
+|             | vg3 to vss; pbias and vbp2 to vdd; servo output  | output held by the preset               |
+|             | opened from vbs                                  |                                         |
++-------------+--------------------------------------------------+-----------------------------------------+
+
+The pulse follows a level. While ``en`` is low, or while the power-on detector holds (vdd/2 below the
+threshold of its sense device, near 0.8 V), a 4 um PMOS holds the 55 um delay capacitor at vdd and the
+detector node is cleared. Once released, a 1 um by 16 um copy of a reference finger discharges the capacitor
+at about 0.4 uA, and the pulse ends when a PMOS at a 1.7 uA mirrored load fires, so the length follows the
+reference current and a threshold voltage rather than the supply. The pulse lasts 4.5 us at tt and 5.2 us at
+slow_cold on the schematic, long enough for X to come within about 2.5 mV of its operating point from
+0.4 V away.
+
+The servo is preset during the pulse rather than held through the sleep. Its output is tied to the gate of a
+1:48 copy of Mbs, fed from a 4 um copy of an M2 finger on vbn2, so the preset follows the code as the servo
+share does. With a fixed preset for mid-code the wake at tt from a rail took 10.8 us at code 0, against
+7.3 us with the code-following one (``benches/wake.py`` run by hand on the schematic, before and after
+the change of commit a93c2fc). While the preset holds it, the servo loop's gain stays under -7.4 dB at every frequency (a
+copy of the ``servo`` deck with the delay node held at vdd, schematic, tt, slow_cold and fast_cold), so there
+is no second stability case.
+
+The wake bench starts every run from a sleep of 2 us, with X 0.4 V above or below its operating point and
+every other net of the macro at one rail by ``.ic``, at codes 0 and 15; the sleep lets each power-down switch
+pull its node before ``en`` rises. The wake time is the latest entry of X, out, vbs, vbn2, vcas, vbp2, vg3,
+iref_gate, pbias, g2, g3, gb2 and gbs into 1% of their final values. Y is left out: it carries X's error
+times the inverter's gain and reaches out only through Cc3. Every bench that toggles ``en`` drives iref from
+a PMOS mirror on the chip's always-on supply (``benches/reference.spi``).
+
+Current back through the servo's input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut drew 6.6 uA at tt with ``en`` low (scratch deck on the schematic, before commit aa65193). The
+pull-up on the Mbs gate drove a current through rfs into vbs, the servo output, and from there back through
+the input pair, whose gates sat near vss with out, into the mirror diode. The servo output now reaches vbs
+through a gate that opens in power-down, and the off current fell to 27 nA at tt and 1.08 uA at ff, 1.32 V,
+85 C (``offcurrent`` bench on the schematic, same working tree). The planted fault ``servo_gate_tied_on``
+puts this slip back, and the ``off_current`` row reads 3.7 uA at slow_cold and 6.8 uA at slow_hot on the
+patched schematic (``signoff sim signoff/gerlna.toml offcurrent --schematic``, commit a93c2fc).
+
+Inverter switches and the input match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With each series switch at a tenth of 1/gm of its device (20 um NMOS, 60 um PMOS, about 40 ohm), the lost
+gm1 raised S11 at slow_hot from -13.20 to -12.42 dB on the schematic, while removing the gate across Rf moved
+it by 0.02 dB only (``lna`` bench at slow_hot, ``--schematic``, commits dd496c9 and a93c2fc and scratch copies
+of the latter). The switches are now four times wider (80 um and 240 um, about 10 ohm), which gave -13.06 dB
+and costs a few microns of the inverter row. On the extraction at commit 02405b7 S11 is -10.73 dB at
+slow_cold against -11.46 dB at commit 86165a7, the model bench's block figures there give gm1 = 2.65 mS and
+C_X = 1.50 pF (2.71 mS and 1.48 pF at commit f906a46), and at commit 3e70b8f the least gain at slow_hot
+is 16.45 dB against 16.48 dB (``signoff sim signoff/gerlna.toml BENCH --corner CORNER --samples 0``).
+
+The leakage of the open switches at 85 C shifts the nets that they hang on by very little. On the schematic
+at ff, 1.32 V, 85 C (operating point at mid-code), g2 sits 45 uV below vbn2, g3 69 uV below vg3, gbs 0.3 mV
+above vbs and gb2 0.95 mV above vbp2; the last two are inside the servo loop, which takes them up.
+
+Attempts at the 5 us wake
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure is from ``signoff sim signoff/gerlna.toml wake --corner CORNER --schematic`` on a copy of commit
+ed3d78b with the one change named.
+
++------------------------------------------+---------------+--------------------+--------------------+
+| Attempt                                  | Pulse, tt     | Wake, tt           | Wake, slow_cold    |
++==========================================+===============+====================+====================+
+| As designed (2 um gate across Rf)        | 4.5 us        | 6.76 us            | 10.47 us           |
++------------------------------------------+---------------+--------------------+--------------------+
+| Delay capacitor 40 um instead of 55 um   | about 2.4 us  | 9.08 us            | 13.89 us           |
++------------------------------------------+---------------+--------------------+--------------------+
+| Gate across Rf 8 um instead of 2 um      | 4.5 us        | 6.63 us            | 8.91 us            |
++------------------------------------------+---------------+--------------------+--------------------+
+
+The second attempt's pulse is scaled from the capacitance and was not read. The third is kept (commit
+02405b7), for 0.17 dB of S11 at slow_cold on the extraction (``lna`` bench, against commit 3e70b8f). A shorter pulse
+makes the wake longer, because X is then 7 to 12 mV off when Rb2 opens, and g2 follows X through Cc2, so
+out moves and the servo settles again. X itself needs about 7 time constants of (Rs + 1/gm1) x 1 nF to come
+from 0.4 V to within the fraction of a millivolt that keeps out within 1%, some 6 us at the slow corners, so
+the wake_fast stretch row is out of reach while X wakes from a long sleep through the electrode capacitor.
+
+Metal current density
+~~~~~~~~~~~~~~~~~~~~~
+
+Reading the drawn core against the kit's current-density table (process specification, Maximum Current
+Densities: Metal2 to Metal5 2 mA per um of width, a via 0.4 mA) shows that the d2 trunk is 0.4 um of Metal3
+and the out trunk 1.2 um, while I(M2) is 1.9 mA at code 8 and 2.6 mA at code 15, and the Metal2 source and
+drain bars of M2's pieces are 0.4 um. These predate the power-down revision. The extraction holds
+capacitance only, so no bench sees the drop along them, and no check of this project measures current
+density. It is open work for the layout.

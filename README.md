@@ -4,7 +4,8 @@ gerlna is an inductorless noise-cancelling low-noise amplifier macro for the rec
 communication chip, on IHP SG13G2 with sg13_lv devices at 1.14 to 1.32 V and -20 to 85 C. It takes a 400 ohm
 electrode source through an external 1 nF coupling capacitor and drives the next stage (2 pF in parallel with
 5 kohm). A 4-bit current DAC trims the gain of the cancelling path, and a Python procedure run by the tester finds
-the code at 27 C and 1.2 V, which is then held.
+the code at 27 C and 1.2 V, which is then held. A low on en powers the macro down, and a rising en wakes it at
+the held code.
 
 The design follows the noise-cancelling topology of Design of a Wideband LNA for Human Body Communication
 (Pereira and Rangel de Sousa, section III). A self-biased CMOS inverter with feedback resistor Rf matches the
@@ -22,6 +23,7 @@ so the inverter's drain noise cancels at the output when gm2/gm3 = 1 + Rf/Rs = 1
                                                                     |
   iref, trim[3:0] --[ lna_bias: DAC on I(M2), mirrors, M3 replica, servo ]--> vbn2, vcas, vbp2, vbs, vg3
   test_in --[ lna_inject: transmission gate on test_en ]--> Y
+  en --[ lna_wake: enable buffer, power-on detector, wake pulse ]--> on, off, pulse to every block
 ```
 
 ## Results
@@ -106,6 +108,7 @@ size from the netlists.
 | trim3 to trim0 | input | trim code, trim3 most significant; a larger code raises I(M2) as (8 + code)/16 of its mid-code value |
 | test_en | input | high connects test_in to Y |
 | test_in | input | test current from the tester, about 10 uA peak at 30 MHz through 10 kohm |
+| en | input | high amplifies, low powers the macro down; the trim pins stay driven in both states |
 
 ## Use
 

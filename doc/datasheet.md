@@ -20,6 +20,7 @@ procedure below, and the code is then held over supply and temperature.
                                                                     |
   iref, trim[3:0] --[ lna_bias: DAC on I(M2), mirrors, M3 replica, servo ]--> vbn2, vcas, vbp2, vbs, vg3
   test_in --[ lna_inject: transmission gate on test_en ]--> Y
+  en --[ lna_wake: enable buffer, power-on detector, wake pulse ]--> on, off, pulse to every block
 ```
 
 A slow servo sets the current of the small PMOS Mbs so that the DC level of out equals the source of an M3
@@ -36,10 +37,11 @@ pairs joined (fb and cin to in, ain to Y, the servo output to its load).
 | vss | supply | 0 V | ground |
 | in | input | analog, DC at the inverter's self-bias point, 0.54 to 0.61 V | electrode input, through the external 1 nF series capacitor |
 | out | output | analog, DC held by the servo, 0.42 to 0.55 V | to the next stage, 2 pF in parallel with 5 kohm to vss |
-| iref | input | 20 uA into the pin, which sits at an NMOS gate-source voltage above vss | reference current of every bias |
+| iref | input | 20 uA into the pin, which sits at an NMOS gate-source voltage above vss; opened with en low, so the pin rises to the reference's compliance | reference current of every bias |
 | trim3 to trim0 | input | CMOS, vss or vdd | trim code, trim3 most significant; a larger code raises I(M2) as (8 + code)/16 of its mid-code value |
 | test_en | input | CMOS, vss or vdd | high connects test_in to Y through a transmission gate |
 | test_in | input | analog, 30 MHz tone | test current from the tester, 0.1 V peak behind 10 kohm (about 10 uA peak) |
+| en | input | CMOS, vss or vdd | high amplifies, low powers the macro down; a rising edge, or a power-up with en high, starts the wake pulse |
 
 The DC levels come from `signoff sim signoff/gerlna_core.toml core_op --corner tt,slow_hot,fast_cold` at
 commit 8a56dcf, on the extracted layout at mid-code, with in joined to fb and y as in `gerlna`. That
@@ -58,6 +60,7 @@ configuration has no slow_cold corner, so the ranges cover tt, slow_hot and fast
                           10 kohm           |             |
    tester ------------------------------->  | test_en     |
    held trim code ----------------------->  | trim3:0     |
+   enable from the chip's logic ---------->  | en          |
                                             |   gerlna    |
                                             +-------------+
                                               vdd    vss
@@ -75,6 +78,7 @@ every testbench loads out with 2 pF in parallel with 5 kohm.
 | Source | 400 ohm electrode through a 1 nF series capacitor |
 | Load on out | 2 pF in parallel with 5 kohm to vss |
 | Production trim | 27 C and 1.2 V, code then held on trim3 to trim0 |
+| Power-down | en low; the trim pins and the reference stay driven |
 
 ## Electrical characteristics
 
