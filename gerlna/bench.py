@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gerlna import measure, trim
-from gerlna.ngspice import Schedule, Session, SimulationError, corner_header
+from gerlna.ngspice import Schedule, Session, SimulationError, corner_header, with_nodesets
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject")
@@ -84,6 +84,44 @@ def deck(title, corner, body):
     return f"* {title}\n{corner_header(**corner)}{cells()}{fixture}\n{body}\n.end\n"
 
 
+# WARM START
+# From ngspice's start of zeros every operating point of the extraction needs dynamic gmin stepping, about 430
+# Newton iterations and 0.9 s of CPU at tt, and a search or a rejection costs one per analysis. With a .nodeset
+# on each node at an operating point of the same sample, one converges directly in about 20 iterations, to the
+# same point, as long as the nodes that a change of state throws to the other rail are left free: held at the
+# wrong rail through ngspice's first passes, the trim pins, their logic and the DAC unit drains turned Newton
+# away, and gmin stepping then took more iterations than from zeros. A first session finds the operating
+# point, and one in the other state (vary) marks the nodes that move by more than FREE. At tt, flipping every
+# trim bit threw those nodes by 0.46 to 1.2 V and moved none of the others by more than 14 mV.
+# The first session draws the same sample, because the seed and every device line are the same and the
+# nodesets come after them, and the check below stops the bench if it ever did not.
+FREE = 0.1  # V
+SAME_POINT = 1e-5  # V, on every node: far under a mismatch sample's mV, far over the solution's noise
+
+
+def warm_session(text, folder=None, name="deck", vary=None):
+    """A session of the deck with a .nodeset at its operating point as written on each node that vary, applied
+    to a first session, moves by FREE or less."""
+    with Session(text, folder=folder, name=f"{name}_start") as first:
+        start = first.node_voltages()
+        held = dict(start)
+        if vary is not None:
+            vary(first)
+            other = first.node_voltages()
+            held = {node: value for node, value in start.items() if abs(other.get(node, math.inf) - value) <= FREE}
+    session = Session(with_nodesets(text, held), folder=folder, name=name)
+    try:
+        again = session.node_voltages()
+        moved = max(start, key=lambda node: abs(again.get(node, math.inf) - start[node]))
+        if not abs(again.get(moved, math.inf) - start[moved]) <= SAME_POINT:
+            raise SimulationError(f"with its nodesets the deck finds {moved} at {again.get(moved)} V against "
+                                  f"{start[moved]} V without; see {session.log_path}")
+    except BaseException:
+        session.close()
+        raise
+    return session
+
+
 def corner_from_environment():
     """Corner of a sign-off run, or typical when the bench runs by hand."""
     def value(name, default):
@@ -142,13 +180,27 @@ class _SessionBench:
 
 
 class Amplifier(_SessionBench):
-    """One mismatch sample of the macro in one ngspice session, with its bench around it."""
+    """One mismatch sample of the macro in one ngspice session, with its bench around it.
 
-    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier"):
-        self.session = Session(deck(title, corner, body + ELECTRODE), folder=folder, name=name)
+    With warm (the default) every operating point starts from the nodes of the deck's own, as warm_session
+    finds them, with the nodes that the trim bits switch left free.
+    """
+
+    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier", warm=True):
+        text = deck(title, corner, body + ELECTRODE)
+        if warm:
+            self.session = warm_session(text, folder, name, vary=lambda first: self._flip_bits(first, corner["vdd"]))
+        else:
+            self.session = Session(text, folder=folder, name=name)
         self.vdd = corner["vdd"]
         self.temp = corner["temp"]
         self.code = 8
+
+    @staticmethod
+    def _flip_bits(session, vdd):
+        """The deck's trim pins from code 8, as written, to code 7, so that every bit changes."""
+        for source, level in code_levels(7, vdd).items():
+            session.alter(source, dc=level)
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the analyses that follow; the trim pins follow the supply."""

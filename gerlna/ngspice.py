@@ -99,6 +99,36 @@ def _start_lines():
     return ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
 
 
+# NODESETS
+# A .nodeset line holds its node at the value given through ngspice's first Newton passes of every operating
+# point (initjct and initfix), then lets it go, so it moves the start of the iteration and not the solution.
+
+_NODE_NAME = re.compile(r"[a-z0-9_][\w.]*", re.I)
+
+
+def is_node(name):
+    """Whether a vector of an operating point is a node voltage, not a branch current or a device quantity."""
+    return bool(_NODE_NAME.fullmatch(name)) and name.lower() != "time"
+
+
+def with_nodesets(deck, voltages):
+    """The deck with '.nodeset v(NODE)=VALUE' for each node of voltages, before its closing .end."""
+    if not voltages:
+        raise ValueError("no node voltages to start from")
+    lines = []
+    for name, value in voltages.items():
+        if not is_node(name):
+            raise ValueError(f"{name!r} is not a node name")
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"node {name} has the voltage {value}")
+        lines.append(f".nodeset v({name})={value!r}\n")
+    end = re.search(r"^\.end\s*\Z", deck, re.I | re.M)
+    if not end:
+        raise ValueError("the deck does not close with .end")
+    return deck[:end.start()] + "".join(lines) + deck[end.start():]
+
+
 # PIN SCHEDULES
 
 class Schedule:
@@ -303,6 +333,12 @@ class Session:
         self._forget_transient()
         self.command("op")
         return {name: float(np.real(self.vector(name))[0]) for name in self.vectors()}
+
+    def node_voltages(self):
+        """Node voltages of an operating point as {node: volts}, without branch currents."""
+        self._forget_transient()
+        self.command("op")
+        return {name: float(np.real(self.vector(name))[0]) for name in self.vectors() if is_node(name)}
 
     def ac(self, start, stop, points=20, variation="dec"):
         self._forget_transient()

@@ -3,9 +3,9 @@ import re
 import numpy as np
 import pytest
 
-from gerlna import trim
-from gerlna.bench import MACRO, ROOT, TONE, Amplifier, code_levels, servo_copy
-from gerlna.ngspice import SimulationError
+from gerlna import bench, ngspice, trim
+from gerlna.bench import MACRO, ROOT, TONE, Amplifier, code_levels, servo_copy, warm_session
+from gerlna.ngspice import Session, SimulationError, kit_header
 
 CASES = ROOT / "tests/cases/servo"
 
@@ -74,6 +74,38 @@ def test_unknown_reading_is_refused(amplifier):
         amplifier.trim("scope")
     with pytest.raises(ValueError):
         amplifier.code_response(16)
+
+
+# WARM START
+
+def divider(seed):
+    return f"* divider\n{kit_header(seed=seed)}{(ROOT / 'tests/cases/rppd_divider.sp').read_text()}.end\n"
+
+
+def test_warm_session_starts_from_the_point_of_its_own_sample(tmp_path):
+    with Session(divider(3), tmp_path / "cold") as session:
+        cold = session.op()
+    with warm_session(divider(3), tmp_path / "warm", "divider") as session:
+        assert ".nodeset v(drain)=" in session.deck_path.read_text()
+        warm = session.op()
+    for name, value in cold.items():
+        assert warm[name] == pytest.approx(value, rel=1e-9, abs=1e-12)
+
+
+def test_warm_session_leaves_free_the_nodes_that_another_state_moves(tmp_path):
+    with warm_session(divider(3), tmp_path, "divider", vary=lambda first: first.alter("vgate", dc=1.2)) as session:
+        nodesets = dict(re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", session.deck_path.read_text()))
+        point = session.op()
+    assert {"vdd", "mid"} <= set(nodesets)
+    assert "gate" not in nodesets and "drain" not in nodesets
+    assert float(nodesets["mid"]) == pytest.approx(point["mid"], abs=1e-9)
+
+
+def test_warm_session_stops_on_another_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "with_nodesets",
+                        lambda text, voltages: ngspice.with_nodesets(text.replace("seed=3", "seed=4"), voltages))
+    with pytest.raises(SimulationError, match="nodesets"):
+        warm_session(divider(3), tmp_path, "divider")
 
 
 # SERVO SHARE AND SUPPLY CURRENT

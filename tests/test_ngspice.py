@@ -9,7 +9,8 @@ import pytest
 
 from gerlna import ngspice
 from gerlna.measure import noise_figure_db
-from gerlna.ngspice import MeasureFailed, Schedule, Session, SimulationError, corner_header, kit_header
+from gerlna.ngspice import (MeasureFailed, Schedule, Session, SimulationError, corner_header, kit_header,
+                            with_nodesets)
 
 CASES = Path(__file__).parent / "cases"
 TAU = 1e-6
@@ -85,6 +86,45 @@ def test_each_session_holds_its_own_sample(tmp_path):
     assert points[0]["drain"] == points[1]["drain"]
     assert abs(points[2]["mid"] - points[0]["mid"]) > 1e-5
     assert abs(points[0]["mid"] - nominal["mid"]) > 1e-5
+
+
+# NODESETS
+
+def test_nodesets_choose_the_state_of_a_latch(tmp_path):
+    text = deck("latch", kit_header())
+    states = {}
+    for high in ("q", "qb"):
+        low = "qb" if high == "q" else "q"
+        with Session(with_nodesets(text, {high: 1.2, low: 0.0}), tmp_path / high) as session:
+            states[high] = session.node_voltages()
+    assert states["q"]["q"] > 1.15 and states["q"]["qb"] < 0.05
+    assert states["qb"]["qb"] > 1.15 and states["qb"]["q"] < 0.05
+    assert set(states["q"]) == {"vdd", "q", "qb"}
+
+
+def test_nodesets_from_the_solution_keep_it(tmp_path):
+    text = deck("rppd_divider", kit_header(seed=3))
+    with Session(text, tmp_path / "cold") as session:
+        cold = session.op()
+        voltages = session.node_voltages()
+    assert {"vdd", "gate", "mid", "drain"} <= set(voltages)
+    assert not [name for name in voltages if "#" in name or name.startswith("@")]
+    with Session(with_nodesets(text, voltages), tmp_path / "warm") as session:
+        warm = session.op()
+    for name, value in cold.items():
+        assert warm[name] == pytest.approx(value, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("voltages", [{}, {"q": math.nan}, {"v(q)": 1.0}, {"vdd#branch": 1e-3}, {"q": "high"}])
+def test_garbled_nodesets_are_refused(voltages):
+    with pytest.raises(ValueError):
+        with_nodesets(deck("latch"), voltages)
+
+
+def test_nodesets_need_the_closing_end():
+    with pytest.raises(ValueError, match=".end"):
+        with_nodesets("* title\nr1 a 0 1k\n", {"a": 1.0})
+    assert with_nodesets("* title\nr1 a 0 1k\n.end\n", {"a": 0.5}).endswith(".nodeset v(a)=0.5\n.end\n")
 
 
 # FAILURES
