@@ -12,8 +12,11 @@ corner = corner_from_environment()
 with Macro("gerlna powered up, trimmed by the procedure with its real waits, amplifying a 30 MHz EMF", corner,
            folder=os.environ.get("SIGNOFF_DIR")) as macro:
     # OPERATING-POINT SEARCH
+    # Each code read by AC at 30 MHz with every pin held, as the other benches' searches read it. It serves
+    # only to check the transient search's code within one step, and the power-up starts at its code.
     macro.hold(8)
-    reference = trim.trim(macro, settle=SETTLE)
+    reference = trim.search(macro.code_response)
+    macro.set_code(reference.code)
 
     # POWER-UP, SEARCH AND TONE IN ONE TRANSIENT
     macro.power_up(STOP)

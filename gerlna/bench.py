@@ -327,6 +327,8 @@ class Amplifier(_SessionBench):
 # moved the captures by up to 4%.
 POWERED_MAX_STEP = 5e-9
 
+INJECTION_RESISTANCE = 10e3  # rinj of the powered bench
+
 POWERED = """* SUPPLY AND REFERENCE
 * The reference current follows the supply while it ramps, as a bandgap-fed mirror would.
 vdd vdd 0 dc 0 external
@@ -347,6 +349,9 @@ ren en test_en 1k
 vinj_level inj_level 0 dc 0 external
 binj inj 0 v=v(inj_level)*sin(2*pi*30e6*time)
 rinj inj test_in 10k
+* The AC reading's generator: 1 A into test_in beside rinj is a 10 kV generator behind rinj. At 0 A it adds nothing
+* to the transient's matrix.
+iinj_ac inj test_in dc 0 ac 0
 
 * EMF SOURCE AND ELECTRODE COUPLING
 vemf_level emf_level 0 dc 0 external
@@ -364,8 +369,9 @@ class Macro(_SessionBench):
     """The whole macro in one session, every pin driven by a schedule with real edges.
 
     The operating-point search and the powered-up transient act on the same mismatch sample. In the first,
-    every pin holds a level (an operating point, then a short transient per capture); in the second the supply
-    ramps from zero and the search runs with its real waits inside one transient.
+    every pin holds a level and each code is read by AC (code_response), or by a short transient from the
+    operating point (capture); in the second the supply ramps from zero and the search runs with its real waits
+    inside one transient. The deck has no nodesets, so that the powered-up transient starts as it always did.
     """
 
     PINS = ("vdd", "vt3", "vt2", "vt1", "vt0", "ven", "vinj_level", "vemf_level")
@@ -423,6 +429,21 @@ class Macro(_SessionBench):
 
     def inject(self, level):
         self.drive("vinj_level", level)
+
+    def code_response(self, code):
+        """Output over the test generator at one code by AC at 30 MHz, every pin held: the phasor of a capture."""
+        if self.transient:
+            raise SimulationError("an AC reading needs every pin held, not a transient")
+        self.set_code(code)
+        self.set_test(True)
+        self.session.alter("iinj_ac", acmag=1.0)
+        try:
+            self.session.ac(TONE, TONE, 1, "lin")
+            output = complex(self.session.vector("v(out)")[0])
+        finally:
+            self.session.alter("iinj_ac", acmag=0.0)
+            self.set_test(False)
+        return output / INJECTION_RESISTANCE
 
     def power_up(self, stop, ramp=1e-6):
         """Start one transient from an unpowered macro: supply and trim pins ramp together from zero."""

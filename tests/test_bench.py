@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gerlna import bench, ngspice, trim
-from gerlna.bench import MACRO, ROOT, TONE, Amplifier, code_levels, servo_copy, warm_session
+from gerlna.bench import MACRO, ROOT, TONE, Amplifier, Macro, code_levels, servo_copy, warm_session
 from gerlna.ngspice import Session, SimulationError, kit_header
 
 CASES = ROOT / "tests/cases/servo"
@@ -74,6 +74,33 @@ def test_unknown_reading_is_refused(amplifier):
         amplifier.trim("scope")
     with pytest.raises(ValueError):
         amplifier.code_response(16)
+
+
+# The powered bench's pins held, read by AC and by a capture
+@pytest.fixture(scope="module")
+def macro(tmp_path_factory):
+    corner = {"process": "tt", "vdd": 1.2, "temp": 27.0, "res": "typ", "cap": "typ", "seed": None}
+    with Macro("gerlna pins held, read by AC and by capture", corner, folder=tmp_path_factory.mktemp("macro")) as held:
+        held.hold(8)
+        yield held
+
+
+def test_held_macro_ac_reading_gives_the_phasor_of_a_capture(macro):
+    readings = {}
+    for code in (0, 15):
+        macro.set_code(code)
+        macro.set_test(True)
+        try:
+            captured = trim.response(macro.capture(), TONE)
+        finally:
+            macro.set_test(False)
+        readings[code] = (captured, macro.code_response(code))
+    span = abs(readings[0][1] - readings[15][1])
+    assert span > 0.01
+    for captured, computed in readings.values():
+        assert abs(captured - computed) < 0.02 * span
+    with pytest.raises(ValueError):
+        macro.code_response(16)
 
 
 # WARM START
