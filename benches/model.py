@@ -18,21 +18,30 @@ with Blocks("gerlna model block figures, the procedure on transistors and on the
     # PRODUCTION TRIM
     production = blocks.production_trim("ac")
     law_production = blocks.code_law()
-    parameters_production, _ = blocks.parameters()
+    parameters_production, block_figures_production = blocks.parameters()
     modelled = model.trim_instance(parameters_production, law_production)
 
     # CODE HELD AT THE CORNER
+    # Where the corner is the production condition, the block figures, the law, the second search and its
+    # rejection would repeat those above exactly, so they are taken from there.
+    production_corner = (corner["vdd"], corner["temp"]) == (PRODUCTION["vdd"], PRODUCTION["temp"])
     blocks.conditions(corner["vdd"], corner["temp"])
-    parameters, block_figures = blocks.parameters()
-    law = blocks.code_law()
+    if production_corner:
+        parameters, block_figures, law = parameters_production, block_figures_production, law_production
+    else:
+        parameters, block_figures = blocks.parameters()
+        law = blocks.code_law()
     transistor_nf = {frequency: float(blocks.noise_figure(frequency, frequency, 1, "lin")[1][0])
                      for frequency in model.NOISE_FREQUENCIES}
     _, gain, s11 = blocks.small_signal(1, model.REFERENCE, model.REFERENCE, "lin")
     rejection_held = blocks.rejection_db()
 
     # TRIM AT THE CORNER, AS IN THE CANCEL BENCH
-    at_corner = blocks.trim("ac")
-    rejection_corner = blocks.rejection_db()
+    if production_corner:
+        at_corner, rejection_corner = production, rejection_held
+    else:
+        at_corner = blocks.trim("ac")
+        rejection_corner = blocks.rejection_db()
 
 modelled_corner = model.trim_instance(parameters, law)
 model_nf = {frequency: model.noise_figure_db(parameters, frequency) for frequency in model.NOISE_FREQUENCIES}
