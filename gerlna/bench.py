@@ -310,11 +310,17 @@ class Amplifier(_SessionBench):
             self.session.alter("vs", acmag=1.0)
             self.set_test(False)
 
+    # Longest step of the tone's transient, 83 points a period. Against 0.2 ns it moved the 20 mV and the 2 mV
+    # gains by at most 0.0013 dB and their difference by at most 0.0004 dB, at half the CPU time (extraction,
+    # tt and fast_cold). The window stays as it is: the 20 mV gain still falls by 0.04 to 0.05 dB from
+    # periods 20-50 to periods 30-60, so a shorter run would measure another gain.
+    TONE_MAX_STEP = 0.4e-9
+
     def tone_gain(self, level, periods=30, skip=30):
         """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
         self.session.alter("vemf_level", dc=level)
         try:
-            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=self.TONE_MAX_STEP)
             time = self.session.vector("time")
             return measure.gain_db_transient(time, self.session.vector("v(out)"), self.session.vector("v(src)"),
                                              TONE, start=skip / TONE)
