@@ -797,3 +797,66 @@ the M2 row (13 um), the inverter and Rf row (27 um) and the M3 and M2b row (28.6
 row is met with 2.3% to spare. A further cut would need rows beneath the Cc2 and Cc3 fields, which puts
 wiring under g2 and g3, or ports on more than one edge, so that the 17 port trunks no longer run the full
 height and more inner nets can share their columns.
+
+CPU time of the models configuration
+------------------------------------
+
+``signoff run signoff/gerlna.toml`` took 92.3 CPU-minutes on this 8-core machine at dd496c9 and 45.9 at
+55ea7fc (``/usr/bin/time -v signoff run signoff/gerlna.toml -j 1``, both ending SIGNOFF PASS, run side by side
+on the same quiet machine). No limit, sample count, corner or figure's definition changed. Four commits:
+
+- e8ee25d, nodesets. Every operating point of the extraction needed dynamic gmin stepping from ngspice's start
+  of zeros, about 430 Newton iterations and 0.9 s of CPU at tt, and ngspice starts every AC, noise and transient
+  analysis from zeros again. ``Amplifier`` (and so ``Blocks``) now opens a first session of the same deck, takes
+  its operating point at code 8 and at code 7, and gives the working session a ``.nodeset`` on each node that
+  flipping the four trim bits moves by 0.1 V or less. Every analysis of the ``cancel`` bench at tt then
+  converged directly in 13 to 24 iterations. Nodesets on every node failed: held at the wrong rail, the trim
+  pins, their logic and the DAC unit drains (moved by 0.46 to 1.2 V, against 14 mV at most for any other node)
+  sent Newton astray at codes 0, 4, 6 and 7, and gmin stepping then took up to 850 iterations. The working
+  session's first operating point must meet the first session's within 10 uV on every node, since both must
+  hold one mismatch sample. KLU (410 iterations), ``noopiter`` (474) and ``gminsteps=0`` (source stepping,
+  207 iterations once and 520 the next time, to a point 2.5 uV away at out) did not help.
+- bdef14e, the function bench's reference search reads each code by AC at 30 MHz with every pin held
+  (``Macro.code_response``), through a 0 A current source beside rinj, instead of six captures of 0.8 us
+  (172 s of CPU at tt). A current source adds no row to the matrix and the macro deck gets no nodesets, so the
+  powered-up transient is unchanged; the power-up still starts at the reference's code.
+- e300a78, at the production condition (tt) the ``model`` bench takes the held block figures, code law,
+  second search and its rejection from the production ones, which they repeated exactly.
+- 55ea7fc, the ``largesignal`` tone transients run at a 0.4 ns longest step instead of 0.2 ns. Against
+  0.2 ns the 20 mV and 2 mV gains moved by at most 0.0013 dB and their difference by at most 0.0004 dB at tt
+  and fast_cold. The window stays: the 20 mV gain still falls by 0.04 to 0.05 dB from periods 20-50 to 30-60.
+
+CPU time (user + system) of ``/usr/bin/time -v signoff sim signoff/gerlna.toml BENCH --corner CORNER
+--samples 0`` (one run), which includes about 3 s of extraction and LVS. Before is dd496c9; after is 55ea7fc, except the
+``largesignal`` runs, which were taken on the working tree that became 55ea7fc. Repeats of one run differed by
+up to a third after the change (``cancel`` at slow_cold took 11.7 s and 16.4 s), so a single figure is rough.
+
+==============  ============  ===========  ==========
+Bench           Corner        Before (s)   After (s)
+==============  ============  ===========  ==========
+cancel          tt            16.4         10.8
+cancel          slow_hot      18.8         11.2
+cancel          slow_cold     28.4         16.4
+cancel          fast_cold     27.7         13.2
+job             tt            380.4        245.1
+job             slow_hot      392.6        231.9
+model           tt            127.9        19.1
+model           slow_hot      119.6        26.5
+largesignal     tt            142.1        91.1
+largesignal     fast_cold     142.4        92.7
+lna             tt            23.3         11.7
+lna             slow_hot      17.5         10.0
+==============  ============  ===========  ==========
+
+The ``cancel`` bench with its 20 samples at slow_hot took 377.8 s of CPU before (``signoff sim ... cancel
+--corner slow_hot -j 1``); in the two whole runs below the same 20 runs took 7.5 and 2.8 minutes by their
+file times (doc/runtime.rst).
+
+Figures, compared run by run between the two whole runs (116 runs of the five Python benches and every row's
+value): every trim code, sign, null code and flag is the same. The largest moves are 0.0002 dB of rejection
+(cancellation and held_cancellation, slow_hot sample 4, 30.2740 to 30.2738 dB), 0.0009 dB of gain and
+0.0001 dB of noise figure in the ``lna`` bench (slow_hot sample 19), 1e-6 mA of servo share, 1e-7 dB of
+model_agreement and, from the step, 0.0017 dB of the 20 mV gain and 0.0008 dB of large_signal (slow_cold,
+0.0642 to 0.0650 dB). The ``model`` bench's own rejection of the modelled corner code moved by 0.006 dB
+(slow_cold, 41.699 to 41.693 dB) and its ratio error by 0.0009 percentage points
+(slow_hot); neither is a row. The ``job`` figures are unchanged at all four corners.

@@ -11,6 +11,13 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole ``signoff run signoff/gerlna.toml``, faults included, after the CPU-time changes
+     - 45 min 57 s wall, 45.9 min of CPU (2663 s user, 93 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v signoff run signoff/gerlna.toml -j 1`` at commit 55ea7fc, this machine, beside the
+       run below
+   * - The same before them
+     - 1 h 32 min 15 s wall, 92.3 min of CPU (5453 s user, 86 s system), SIGNOFF PASS
+     - the same command on a copy of commit dd496c9, run side by side with the one above on a quiet machine
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, half-current design
      - 1716 s wall, 179.6 min of CPU (10652 s user, 125 s system)
      - ``/usr/bin/time -v bash .ci/run`` at commit 2e5dacd, with a copy of the shared folder beside the clone,
@@ -92,4 +99,25 @@ A nominal ``cancel`` run at tt took 33 s of wall time on a quiet machine against
 point of the trim search now needs ngspice's gmin stepping on the extraction (10 in that run against 7), and
 the bench adds a second search at the non-typical corners and two operating points for the servo share.
 Raising itl1 to 400 did not avoid the stepping and took the run to 43 s, so it was not kept. The function
-bench at tt took 722 s of CPU against 637 s before. Bringing CI back under budget is open work.
+bench at tt took 722 s of CPU against 637 s before. The changes of commits e8ee25d to 55ea7fc halved the
+models configuration on this machine, from 92.3 to 45.9 CPU-minutes (below); the whole CI was not run again.
+
+The two whole runs of ``signoff/gerlna.toml`` at dd496c9 and 55ea7fc in the table above (this machine, one run
+at a time in each, side by side) give these sums. signoff writes a run's ``.cmd`` file before the run starts
+and its log when it ends, so each run is timed from the later of its ``.cmd`` file and the previous run's log
+to its own log. The sums add up to 92.2 and 45.9 minutes, against 92.3 and 45.9 CPU-minutes by
+``/usr/bin/time``. "The rest" holds the deck benches, the two faults' builds and runs, and the extraction.
+
+======================  ====  =================  =================  ================  ================
+Bench                   Runs  dd496c9 sum (min)  55ea7fc sum (min)  dd496c9 longest   55ea7fc longest
+======================  ====  =================  =================  ================  ================
+cancel                  80    31.6               12.3               45.8 s            12.3 s
+job                     4     26.7               16.0               430 s             256 s
+largesignal             4     9.0                5.7                144 s             90 s
+model                   4     8.7                1.4                142 s             26 s
+lna                     24    7.2                2.8                28 s              12 s
+loop                    4     2.4                2.4                40 s              38 s
+the rest                71    6.6                5.4                23 s              18.5 s
+======================  ====  =================  =================  ================  ================
+
+The design notes ("CPU time of the models configuration") give the changes and the figures that moved.
