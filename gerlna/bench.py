@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gerlna import measure, trim
-from gerlna.ngspice import Schedule, Session, SimulationError, corner_header
+from gerlna.ngspice import Schedule, Session, SimulationError, corner_header, with_nodesets
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_match", "lna_cancel", "lna_adder", "lna_bias", "lna_inject", "lna_wake")
@@ -84,6 +84,46 @@ def deck(title, corner, body):
     return f"* {title}\n{corner_header(**corner)}{cells()}{fixture}\n{body}\n.end\n"
 
 
+# WARM START
+# From ngspice's start of zeros every operating point of the extraction needs dynamic gmin stepping, about 430
+# Newton iterations and 0.9 s of CPU at tt, and a search or a rejection costs one per analysis. With a .nodeset
+# on each node at an operating point of the same sample, one converges directly in about 20 iterations, to the
+# same point, as long as the nodes that a change of state throws to the other rail are left free: held at the
+# wrong rail through ngspice's first passes, the trim pins, their logic and the DAC unit drains turned Newton
+# away, and gmin stepping then took more iterations than from zeros. A first session finds the operating
+# point, and one in the other state (vary) marks the nodes that move by more than FREE. At tt, flipping every
+# trim bit threw those nodes by 0.46 to 1.2 V and moved none of the others by more than 14 mV.
+# The first session draws the same sample, because the seed and every device line are the same and the
+# nodesets come after them, and the check below stops the bench if it ever did not.
+FREE = 0.1  # V
+# A node held only by subthreshold current, such as the inner node of a NAND stack, moves by some 50 uV between
+# solutions, while a mismatch sample moves the bias nodes by millivolts.
+SAME_POINT = 1e-4  # V, on every node
+
+
+def warm_session(text, folder=None, name="deck", vary=None):
+    """A session of the deck with a .nodeset at its operating point as written on each node that vary, applied
+    to a first session, moves by FREE or less."""
+    with Session(text, folder=folder, name=f"{name}_start") as first:
+        start = first.node_voltages()
+        held = dict(start)
+        if vary is not None:
+            vary(first)
+            other = first.node_voltages()
+            held = {node: value for node, value in start.items() if abs(other.get(node, math.inf) - value) <= FREE}
+    session = Session(with_nodesets(text, held), folder=folder, name=name)
+    try:
+        again = session.node_voltages()
+        moved = max(start, key=lambda node: abs(again.get(node, math.inf) - start[node]))
+        if not abs(again.get(moved, math.inf) - start[moved]) <= SAME_POINT:
+            raise SimulationError(f"with its nodesets the deck finds {moved} at {again.get(moved)} V against "
+                                  f"{start[moved]} V without; see {session.log_path}")
+    except BaseException:
+        session.close()
+        raise
+    return session
+
+
 def corner_from_environment():
     """Corner of a sign-off run, or typical when the bench runs by hand."""
     def value(name, default):
@@ -142,13 +182,27 @@ class _SessionBench:
 
 
 class Amplifier(_SessionBench):
-    """One mismatch sample of the macro in one ngspice session, with its bench around it."""
+    """One mismatch sample of the macro in one ngspice session, with its bench around it.
 
-    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier"):
-        self.session = Session(deck(title, corner, body + ELECTRODE), folder=folder, name=name)
+    With warm (the default) every operating point starts from the nodes of the deck's own, as warm_session
+    finds them, with the nodes that the trim bits switch left free.
+    """
+
+    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier", warm=True):
+        text = deck(title, corner, body + ELECTRODE)
+        if warm:
+            self.session = warm_session(text, folder, name, vary=lambda first: self._flip_bits(first, corner["vdd"]))
+        else:
+            self.session = Session(text, folder=folder, name=name)
         self.vdd = corner["vdd"]
         self.temp = corner["temp"]
         self.code = 8
+
+    @staticmethod
+    def _flip_bits(session, vdd):
+        """The deck's trim pins from code 8, as written, to code 7, so that every bit changes."""
+        for source, level in code_levels(7, vdd).items():
+            session.alter(source, dc=level)
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the analyses that follow; the trim pins follow the supply."""
@@ -258,11 +312,17 @@ class Amplifier(_SessionBench):
             self.session.alter("vs", acmag=1.0)
             self.set_test(False)
 
+    # Longest step of the tone's transient, 83 points a period. Against 0.2 ns it moved the 20 mV and the 2 mV
+    # gains by at most 0.0013 dB and their difference by at most 0.0004 dB, at half the CPU time (extraction,
+    # tt and fast_cold). The window stays as it is: the 20 mV gain still falls by 0.04 to 0.05 dB from
+    # periods 20-50 to periods 30-60, so a shorter run would measure another gain.
+    TONE_MAX_STEP = 0.4e-9
+
     def tone_gain(self, level, periods=30, skip=30):
         """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
         self.session.alter("vemf_level", dc=level)
         try:
-            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=0.2e-9)
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=self.TONE_MAX_STEP)
             time = self.session.vector("time")
             return measure.gain_db_transient(time, self.session.vector("v(out)"), self.session.vector("v(src)"),
                                              TONE, start=skip / TONE)
@@ -274,6 +334,8 @@ class Amplifier(_SessionBench):
 # the code 0 to 15 span and the tone gain by 0.02 dB, at a third of the CPU time (schematic, tt); 10 ns
 # moved the captures by up to 4%.
 POWERED_MAX_STEP = 5e-9
+
+INJECTION_RESISTANCE = 10e3  # rinj of the powered bench
 
 POWERED = """* SUPPLY AND REFERENCE
 * The reference current follows the supply while it ramps, as a bandgap-fed mirror would.
@@ -297,6 +359,9 @@ ren en_drive en 1k
 vinj_level inj_level 0 dc 0 external
 binj inj 0 v=v(inj_level)*sin(2*pi*30e6*time)
 rinj inj test_in 10k
+* The AC reading's generator: 1 A into test_in beside rinj is a 10 kV generator behind rinj. At 0 A it adds nothing
+* to the transient's matrix.
+iinj_ac inj test_in dc 0 ac 0
 
 * EMF SOURCE AND ELECTRODE COUPLING
 vemf_level emf_level 0 dc 0 external
@@ -314,8 +379,9 @@ class Macro(_SessionBench):
     """The whole macro in one session, every pin driven by a schedule with real edges.
 
     The operating-point search and the powered-up transient act on the same mismatch sample. In the first,
-    every pin holds a level (an operating point, then a short transient per capture); in the second the supply
-    ramps from zero and the search runs with its real waits inside one transient.
+    every pin holds a level and each code is read by AC (code_response), or by a short transient from the
+    operating point (capture); in the second the supply ramps from zero and the search runs with its real waits
+    inside one transient. The deck has no nodesets, so that the powered-up transient starts as it always did.
     """
 
     PINS = ("vdd", "vt3", "vt2", "vt1", "vt0", "ven", "vtest", "vinj_level", "vemf_level")
@@ -374,6 +440,21 @@ class Macro(_SessionBench):
 
     def inject(self, level):
         self.drive("vinj_level", level)
+
+    def code_response(self, code):
+        """Output over the test generator at one code by AC at 30 MHz, every pin held: the phasor of a capture."""
+        if self.transient:
+            raise SimulationError("an AC reading needs every pin held, not a transient")
+        self.set_code(code)
+        self.set_test(True)
+        self.session.alter("iinj_ac", acmag=1.0)
+        try:
+            self.session.ac(TONE, TONE, 1, "lin")
+            output = complex(self.session.vector("v(out)")[0])
+        finally:
+            self.session.alter("iinj_ac", acmag=0.0)
+            self.set_test(False)
+        return output / INJECTION_RESISTANCE
 
     def power_up(self, stop, ramp=1e-6):
         """Start one transient from an unpowered macro: supply, en and trim pins ramp together from zero."""

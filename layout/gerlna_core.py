@@ -117,7 +117,7 @@ def mb2_rows():
 # Power-down and wake switches of the bias and of the output devices' gates, beside the wake logic
 SWITCHES = ["xbias.xref_switch", "xbias.xref_off", "xbias.xvbn2_off", "xbias.xvg3_off", "xbias.xpbias_off",
             "xbias.xvbp2_off", "xbias.xcascode_wake_n", "xbias.xcascode_wake_p", "xcancel.xvcas_off",
-            "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_switch",
+            "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_idle", "xbias.xpreset_switch",
             "xbias.xpreset_sink", "xbias.xpreset_n", "xbias.xpreset_p", "xcancel.xgb2_off", "xcancel.xrfb_wake_n",
             "xcancel.xrfb_wake_p", "xcancel.xgbs_off", "xcancel.xrfs_wake_n", "xcancel.xrfs_wake_p"]
 WAKE = matching(r"xwake\.\w+")

@@ -184,6 +184,8 @@ xcascode_wake_p vcas_unfiltered pulse_b vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * 48th of it), and after the pulse the servo corrects some 20 mV at most instead of slewing the Mbs gate
 * down from vdd at 1.5 uA.
 xpreset preset preset vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* Between pulses the preset gate is held at vdd rather than left floating on leakage
+xpreset_idle preset pulse vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpreset_switch preset pulse preset_foot vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpreset_sink preset_foot vbn2 vss vss sg13_lv_nmos w=4u l=0.2u ng=1
 xpreset_n vbs pulse preset vss sg13_lv_nmos w=1u l=0.13u ng=1
