@@ -10,7 +10,7 @@ xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna
 
 * REFERENCE UNIT
 * A DAC unit's size with its gate on the units' gate net, and its drain swept.
-xreference reference iref 0 0 sg13_lv_nmos w=2u l=4u ng=2
+xreference reference xdut.xcore.iref_gate 0 0 sg13_lv_nmos w=2u l=4u ng=2
 vreference reference 0 dc 0.6
 
 .control

@@ -6,7 +6,8 @@
 * takes 0.2 V (a VDS,sat of 0.15 V and 50 mV).
 vsupply vs 0 {vdd}
 vsense vs vdd_inv 0
-xmatch x y x vdd_inv 0 lna_match
+* Awake: the power-down switches closed and the wake gate across Rf open
+xmatch x y x vs 0 0 vs vdd_inv 0 lna_match
 
 .control
 op

@@ -1,19 +1,16 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from gerlna.bench import corner_from_environment, print_figures
-from gerlna.ngspice import SimulationError
-from gerlna.sleep import (HOLD, LEVEL, LIMIT, OFFSET, SLEEP, TONE_STEP, TONE, Wake, pulse_end, window_gain,
-                          windows)
+from gerlna.sleep import LEVEL, OFFSET, SLEEP, TONE, Stimulus, Wake, pulse_end, window_gain, windows
 
 # STATES AT THE WAKE
 # X above and below its operating point, every other net at one rail, and the two ends of the code range,
 # where the servo's share lies furthest from its preset.
 STATES = [(OFFSET, "vdd", 15), (-OFFSET, "vss", 0), (OFFSET, "vss", 0), (-OFFSET, "vdd", 15)]
-PERIODS = 40
+PERIODS = 12
 
 corner = corner_from_environment()
 vdd = corner["vdd"]
@@ -39,17 +36,20 @@ for offset, rail, code in STATES:
         worst = (settle[last], offset, rail, code)
 
 # GAIN RIGHT AFTER THE WAKE TIME
-# The worst state again, with a 30 MHz tone from the wake time and once more at the end, when settled.
+# The worst state again, with a 30 MHz tone from the wake time, against the same tone on the macro held awake
+# at its operating point. Both records take the same steps.
 wake_time, offset, rail, code = worst
 macro = macros[code]
-stimulus, initial, stop = macro.asleep(offset, vdd if rail == "vdd" else 0.0)
-first, settled = SLEEP + wake_time, stop - PERIODS / TONE
-if settled < first + PERIODS / TONE:
-    raise SimulationError(f"a wake time of {wake_time * 1e6:.2f} us leaves no settled window before the end")
-stimulus.emf = windows([first, settled], PERIODS, LEVEL)
-time, waves = macro.run(stimulus, stop, initial, max_step=TONE_STEP, name="tone")
+stimulus, initial, _ = macro.asleep(offset, vdd if rail == "vdd" else 0.0)
+first = SLEEP + wake_time
+stimulus.emf = windows([first], PERIODS, LEVEL)
+time, waves = macro.run(stimulus, first + PERIODS / TONE, initial, name="tone")
 gain_wake = window_gain(time, waves["out"], waves["src"], first, PERIODS)
-gain_settled = window_gain(time, waves["out"], waves["src"], settled, PERIODS)
+
+awake = Stimulus(vdd, code)
+awake.emf = windows([SLEEP], PERIODS, LEVEL)
+time, waves = macro.run(awake, SLEEP + PERIODS / TONE, name="settled")
+gain_settled = window_gain(time, waves["out"], waves["src"], SLEEP, PERIODS)
 
 print_figures({**figures, "x_pulse_end_mv": max(abs(value) for key, value in figures.items() if key.endswith("_x_mv")),
                "gain_wake_db": gain_wake, "gain_settled_db": gain_settled,

@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 from gerlna.bench import PRODUCTION, Amplifier, corner_from_environment, print_figures
-from gerlna.sleep import (INJECTION, LIMIT, OFFSET, SLEEP, TONE_STEP, TONE, Stimulus, Wake, step, window_response,
+from gerlna.sleep import (INJECTION, LIMIT, OFFSET, RESOLUTION, SLEEP, TONE, Stimulus, Wake, step, window_response,
                           windows)
 
 PERIODS = 24
@@ -27,8 +27,8 @@ capture = SLEEP + LIMIT
 def response(name, initial="", stop=capture + PERIODS / TONE, asleep=None):
     stimulus = asleep or Stimulus(vdd, code)
     stimulus.test = [(0.0, vdd if asleep is None else 0.0)] + ([] if asleep is None else step(SLEEP, 0.0, vdd))
-    stimulus.injection = windows([capture], PERIODS, INJECTION)
-    time, waves = macro.run(stimulus, stop, initial, max_step=TONE_STEP, name=name)
+    stimulus.injection = windows([capture], PERIODS, INJECTION, RESOLUTION)
+    time, waves = macro.run(stimulus, stop, initial, name=name)
     return window_response(time, waves["out"], waves["inj"], capture, PERIODS)
 
 

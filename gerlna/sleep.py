@@ -17,10 +17,13 @@ LEVEL = 0.01        # peak EMF of the gain tone
 INJECTION = 0.1     # level of the test generator, about 10 uA peak through 10 kohm
 SKIP = 5            # periods of a tone left out at its start
 
-# Longest step while nothing oscillates. A tone is resolved by the step control itself: its gain moved by 0.04
-# dB against a 0.2 ns cap (schematic, tt), the same in every window of a record.
-SETTLE_STEP = 20e-9
-TONE_STEP = 20e-9
+# Longest steps. Against 20 ns, 100 ns moved the wake times by under 0.02 us and cut the CPU time of a record
+# by a third to two thirds (extraction, slow_cold). A tone's gain is resolved by the step control alone, within
+# 0.04 dB of a 0.2 ns cap (schematic, tt). The injected-current response near the null is not: the step
+# control read it 5% low against a 0.2 ns cap, while points every 2 ns in the window read it 0.25% low
+# (extraction, slow_cold, code 10), so its windows take RESOLUTION.
+SETTLE_STEP = 100e-9
+RESOLUTION = 2e-9
 
 # X, out and the bias nets that every wake must settle. Y is left out: it carries X's error times the
 # inverter's gain and reaches out only through Cc3, and out is in the list.
@@ -38,13 +41,21 @@ def step(time, before, after, edge=EDGE):
     return [(time, before), (time + edge, after)]
 
 
-def windows(starts, periods, level):
-    """Points of a tone level switched on at each start for a whole number of periods."""
+def windows(starts, periods, level, resolution=None):
+    """Points of a tone level switched on at each start for a whole number of periods.
+
+    With a resolution, the level also has a point at every such interval while it is on. ngspice takes each
+    point as a breakpoint, so the steps inside a window are no longer than the resolution, while the rest of
+    the record keeps its own longest step.
+    """
     points = [(0.0, 0.0)]
     for start in sorted(starts):
         if start < points[-1][0]:
             raise ValueError(f"a tone starting at {start:g} s overlaps the one before")
-        points += step(start, 0.0, level) + step(start + periods / TONE, level, 0.0)
+        end = start + periods / TONE
+        inner = [] if resolution is None else [(float(time), level) for time in
+                                               np.arange(start + EDGE + resolution, end, resolution)]
+        points += step(start, 0.0, level) + inner + step(end, level, 0.0)
     return points
 
 

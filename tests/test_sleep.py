@@ -72,6 +72,14 @@ def test_windows_switch_the_level_on_for_whole_periods():
                            (1e-6 + 1e-6 + sleep.EDGE, 0.0)]
 
 
+def test_windows_with_a_resolution_hold_the_level_at_each_interval():
+    points = sleep.windows([1e-6], 30, 0.1, resolution=0.25e-6)
+    inside = [point for point in points if 1e-6 < point[0] < 2.0005e-6]
+    assert [round(time * 1e9) for time, _ in inside] == [1001, 1251, 1501, 1751, 2000]
+    assert all(level == 0.1 for _, level in inside)
+    assert points[-1] == (2e-6 + sleep.EDGE, 0.0)
+
+
 def test_overlapping_windows_fail():
     with pytest.raises(ValueError):
         sleep.windows([1e-6, 1.5e-6], 30, 0.1)
