@@ -937,6 +937,19 @@ out moves and the servo settles again. X itself needs about 7 time constants of 
 from 0.4 V to within the fraction of a millivolt that keeps out within 1%, some 6 us at the slow corners, so
 the wake_fast stretch row is out of reach while X wakes from a long sleep through the electrode capacitor.
 
+Two benches after the pin change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first release run of the power-down design (``make signoff RELEASE=1`` at commit fb53009) failed the
+``dac_headroom`` row with -49.2 mV at slow_cold, against 131.3 mV before. The ``dachead`` bench biases its
+unit-sized reference device from the units' gate net, and that net had been the iref pin. The pin now reaches
+the diode through the series switch, 20 mV above the gate net, so the reference carried more current than a
+unit and its knee read high. The reference now takes ``xdut.xcore.iref_gate``, and the row reads 134.8 mV at
+slow_cold and 63.7 mV at slow_hot (``signoff sim signoff/gerlna.toml dachead``, extracted, commit fb53009 with
+the fix). The same run voided the ``match_headroom`` stretch row, because its deck instantiates lna_match with
+the old pins. It now ties the switches on and the wake gate off, as when awake, and reads -325.2 mV at
+slow_cold on the schematic (-321.2 mV before, the series switches' drop).
+
 Metal current density
 ~~~~~~~~~~~~~~~~~~~~~
 
