@@ -44,7 +44,7 @@ clean:
 	rm -rf build
 
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives slow_cold_high
-CROSSING_BENCHES := lna loop servo startup supply largesignal cancel
+CROSSING_BENCHES := lna loop servo startup supply largesignal cancel offcurrent wake enable
 
 crossings: gds
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
