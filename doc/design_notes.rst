@@ -950,6 +950,48 @@ the fix). The same run voided the ``match_headroom`` stretch row, because its de
 the old pins. It now ties the switches on and the wake gate off, as when awake, and reads -325.2 mV at
 slow_cold on the schematic (-321.2 mV before, the series switches' drop).
 
+Figures of the power-down release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns are the worst value of each row over its corners and samples on the extracted core, from
+``signoff run signoff/gerlna.toml --release`` at commit 3d02396 (before the power-down pin) and at commit
+75ca320.
+
++--------------------+----------------+----------------+
+| Row                | 3d02396        | 75ca320        |
++====================+================+================+
+| gain               | 16.49 dB       | 16.44 dB       |
++--------------------+----------------+----------------+
+| nf                 | 1.589 dB       | 1.589 dB       |
++--------------------+----------------+----------------+
+| s11                | -11.50 dB      | -10.73 dB      |
++--------------------+----------------+----------------+
+| supply_current     | 2.645 mA       | 2.642 mA       |
++--------------------+----------------+----------------+
+| cancellation       | 29.02 dB       | 29.05 dB       |
++--------------------+----------------+----------------+
+| held_cancellation  | 25.73 dB       | 25.14 dB       |
++--------------------+----------------+----------------+
+| startup            | 17.92 us       | 8.86 us        |
++--------------------+----------------+----------------+
+| servo_stability    | 69.96 deg      | 69.19 deg      |
++--------------------+----------------+----------------+
+| stability          | 78.47 deg      | 77.17 deg      |
++--------------------+----------------+----------------+
+| bias_match         | 0.0213         | 0.0331         |
++--------------------+----------------+----------------+
+| dac_headroom       | 62.9 mV        | 63.7 mV        |
++--------------------+----------------+----------------+
+| core_area          | 97,722 um2     | 99,112 um2     |
++--------------------+----------------+----------------+
+
+S11 lost 0.77 dB at slow_cold, through the lower gm1 and the gate across Rf (notes above). bias_match rose
+from 2.13% to 3.31% against 3.5%. Its two gm figures spread about as before (gm2 1.83% and 2.17%, gm3 2.24%
+and 2.02% of their means), but in this draw they no longer move together. Every device added to the netlist
+changes the order of the mismatch draws, so the 20 samples are new ones, and a sigma from 20 samples spreads by
+about 16%. On the half-current design alone the estimate read 3.10% at commit c7bcb41 and 2.13% at commit
+3d02396. No run has separated a design cause from the draw.
+
 Metal current density
 ~~~~~~~~~~~~~~~~~~~~~
 
