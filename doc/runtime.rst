@@ -11,6 +11,10 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole ``signoff run signoff/gerlna.toml --release``, power-down design, three faults
+     - 13 min 7 s wall, 92.4 min of CPU (5416 s user, 128 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v make signoff RELEASE=1`` at commit 75ca320, this machine, eight runs at once and
+       nothing else running
    * - Whole ``signoff run signoff/gerlna.toml``, faults included, after the CPU-time changes
      - 45 min 57 s wall, 45.9 min of CPU (2663 s user, 93 s system), SIGNOFF PASS
      - ``/usr/bin/time -v signoff run signoff/gerlna.toml -j 1`` at commit 55ea7fc, this machine, beside the
@@ -121,3 +125,23 @@ the rest                71    6.6                5.4                23 s        
 ======================  ====  =================  =================  ================  ================
 
 The design notes ("CPU time of the models configuration") give the changes and the figures that moved.
+
+In the release run of the power-down design at commit 75ca320, with eight runs at once, the benches took these
+sums, read from the run folders as above. A run here takes 1.2 to 1.7 times the time that it takes alone,
+so the sums lie above those of the one-at-a-time runs before: the power-down benches (wake, enable,
+wakecancel and offcurrent) took 19.7 minutes of the 92.4. The faults' builds and runs and the extraction
+are in the rest.
+
+======================  ====  ==========  ============
+Bench                   Runs  Sum (min)   Longest (s)
+======================  ====  ==========  ============
+job                     4     27.4        436
+cancel                  80    15.4        18
+largesignal             4     8.8         135
+wake                    4     8.4         151
+enable                  4     6.1         112
+wakecancel              2     4.7         141
+loop                    4     3.8         61
+lna                     24    3.8         13
+the rest                59    14.0        50
+======================  ====  ==========  ============
