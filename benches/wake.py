@@ -37,7 +37,7 @@ for offset, rail, code in STATES:
 
 # GAIN RIGHT AFTER THE WAKE TIME
 # The worst state again, with a 30 MHz tone from the wake time, against the same tone on the macro held awake
-# at its operating point. Both records take the same steps.
+# at its operating point. The step control resolves both tones alike.
 wake_time, offset, rail, code = worst
 macro = macros[code]
 stimulus, initial, _ = macro.asleep(offset, vdd if rail == "vdd" else 0.0)

@@ -2,7 +2,7 @@ import math
 import os
 from pathlib import Path
 
-from gerlna.bench import PRODUCTION, Amplifier, corner_from_environment, print_figures
+from gerlna.bench import Amplifier, corner_from_environment, print_figures
 from gerlna.sleep import (INJECTION, LIMIT, OFFSET, RESOLUTION, SLEEP, TONE, Stimulus, Wake, step, window_response,
                           windows)
 
@@ -18,8 +18,8 @@ with Amplifier("gerlna production trim", corner, folder=folder / "trim") as ampl
     code = amplifier.production_trim("ac").code
 
 # INJECTED-CURRENT RESPONSE AT THE HELD CODE
-# Every record takes its capture at the same time, LIMIT after en rises, with the same steps. The test port is
-# enabled with en, as the tester enables it at a wake.
+# Every record takes its capture at the same time, LIMIT after en rises in a wake, with a point every RESOLUTION
+# in the window. The test port is enabled with en, as the tester enables it at a wake.
 macro = Wake("gerlna injected-current response at the held code, settled and after a wake", corner, code, folder)
 capture = SLEEP + LIMIT
 
