@@ -135,7 +135,7 @@ the tt value (the median of the tt samples where the row runs on samples).
 ![Gain from the EMF and noise figure, 10 to 100 MHz](gain_nf.png)
 
 Gain and noise figure at the four corners with the production-trim code held (extracted layout, `make plots`
-at commit 3d02396, runs listed in `doc/plots.txt`).
+at commit 5d1627c, runs listed in `doc/plots.txt`).
 
 ![Input reflection against 400 ohm](s11.png)
 
@@ -145,12 +145,13 @@ Input reflection against 400 ohm at the four corners (extracted layout, the same
 
 Rejection of the injected current at 30 MHz on the 20 mismatch samples of each corner, each trimmed at its
 corner (extracted layout, `signoff sim signoff/gerlna.toml cancel --corner CORNER` from `make plots` at commit
-3d02396).
+5d1627c).
 
 ![Bias nodes at power-up](powerup.png)
 
-The bias nodes and out from the supply ramp at tt, with the time at which each enters 1% of its final value
-(extracted layout, `make plots` at commit 3d02396).
+The bias nodes and out from the supply ramp at tt, with en tied high, and the time at which each enters 1% of
+its final value (extracted layout, `make plots` at commit 5d1627c). The wake pulse holds the servo at its
+preset until about 5 us, and the servo then corrects out by a few millivolts.
 
 ![Supply rejection from 1 to 100 MHz](psrr.png)
 
@@ -249,7 +250,7 @@ instances of the cancellation row in the run of the table above was flagged.
 ![In-phase response at each code](trim_codes.png)
 
 The in-phase response that the procedure reads at each code at tt, by AC at 30 MHz, with the code found and
-the interpolated null (extracted layout, `make plots` at commit 3d02396).
+the interpolated null (extracted layout, `make plots` at commit 5d1627c).
 
 ## Model
 
@@ -264,32 +265,34 @@ procedure runs on model instances. Its agreement with the extracted transistors 
 of the table above (noise figure at 30 MHz, at most 0.3 dB apart).
 
 The table gives the model beside the extracted transistors of the same session, at the production-trim code
-held at each corner (`model` bench in `signoff run signoff/gerlna.toml --release` at commit 3d02396). The
+held at each corner (`model` bench in `signoff run signoff/gerlna.toml --release` at commit 75ca320). The
 rejection is that of the held code. `doc/model.rst` describes the model's terms and block figures.
 
 | Corner | Code, transistors / model | NF at 30 MHz, model / transistors | Gain at 30 MHz, model / transistors | S11 at 30 MHz, model / transistors | Rejection, model / transistors |
 |---|---|---|---|---|---|
-| tt | 8 / 8 | 0.936 / 0.926 dB | 19.65 / 19.65 dB | -22.61 / -22.30 dB | 33.7 / 31.0 dB |
-| slow_hot | 6 / 6 | 1.328 / 1.312 dB | 18.53 / 18.54 dB | -14.38 / -14.36 dB | 33.9 / 30.6 dB |
-| slow_cold | 10 / 10 | 0.687 / 0.679 dB | 20.47 / 20.48 dB | -14.32 / -14.31 dB | 29.7 / 29.2 dB |
-| fast_cold | 10 / 10 | 0.680 / 0.672 dB | 20.69 / 20.69 dB | -25.11 / -24.42 dB | 32.4 / 30.5 dB |
+| tt | 8 / 8 | 0.937 / 0.926 dB | 19.65 / 19.65 dB | -21.69 / -21.49 dB | 35.6 / 31.9 dB |
+| slow_hot | 6 / 6 | 1.330 / 1.314 dB | 18.53 / 18.53 dB | -13.88 / -13.88 dB | 35.7 / 31.4 dB |
+| slow_cold | 10 / 10 | 0.693 / 0.684 dB | 20.46 / 20.47 dB | -13.86 / -13.88 dB | 30.2 / 29.7 dB |
+| fast_cold | 10 / 10 | 0.680 / 0.672 dB | 20.69 / 20.69 dB | -26.62 / -25.74 dB | 34.0 / 31.3 dB |
 
 At 10 and 100 MHz the model's noise figure lies within 0.05 dB of the transistors' at every corner (the same
 runs).
 
 The procedure ran on 10,000 model instances a corner, each with a ratio error drawn from the spread of the
 extracted core's mismatch samples (sigma of 2.1 to 2.6%), trimmed at 27 C and 1.2 V and held at the corner
-(`make yield` from runs started at commit 3d02396, model, `doc/yield.rst`). Every null lay in range, and every
+(`make yield` from runs started at commit 3d02396, before the power-down revision, model, `doc/yield.rst`).
+Every null lay in range, and every
 instance passed at every corner, with at least 25.7 dB of rejection (slow_cold) and a noise figure of at most
 1.68 dB (slow_hot). The held_cancellation row holds the same on the transistors, over 20 mismatch samples a
 corner, each trimmed at 27 C and 1.2 V and held.
 
 ## Layout
 
-The drawn core `gerlna_core` is 290.2 um by 336.7 um (0.098 mm2), as the layout script prints it (`make gds`
-at commit 3d02396). The layout script reads every device's size from the netlists. The top `gerlna` adds the
-straps that join its probe pin pairs. At that commit `signoff run signoff/gerlna_core.toml` and `signoff run
-signoff/gerlna_top.toml` both ended SIGNOFF PASS, with zero DRC errors and an LVS match for the core with its
+The drawn core `gerlna_core` is 289.2 um by 342.7 um (0.099 mm2), as the layout script prints it (`make gds`
+at commit 75ca320). The layout script reads every device's size from the netlists. The top `gerlna` adds the
+straps that join its probe pin pairs and labels en as a pin. At commit fb53009, whose netlists and layout are
+those of 75ca320, `signoff run signoff/gerlna_core.toml` and `signoff run signoff/gerlna_top.toml` both ended
+SIGNOFF PASS, with zero DRC errors and an LVS match for the core with its
 pin pairs apart and for the top.
 
 ![Drawn core gerlna_core](gerlna_core.png)
@@ -298,12 +301,15 @@ The drawn core, rendered by `make picture` from the GDS of `make gds`.
 
 ## Open items
 
-`signoff run signoff/gerlna.toml --release` at commit 3d02396 ended SIGNOFF PASS: every binding row is met at
-every corner on the extracted layout, and both planted circuit faults are caught. The pending list
-(`signoff/pending`) holds two stretch rows, which gate nothing:
+`signoff run signoff/gerlna.toml --release` at commit 75ca320 ended SIGNOFF PASS: every binding row is met at
+every corner on the extracted layout, and the three planted circuit faults are caught. The pending list
+(`signoff/pending`) holds three stretch rows, which gate nothing:
 
 - The noise figure at 1 MHz is missed (5.5 to 9.0 dB against 4.0 dB, extracted layout), after three recorded
   attempts (design notes). At 1 MHz the noise of Rb2 reaches out through Cc2, because M2's gate is biased
   through a resistor, and start-up bounds Rb2 Cc2.
 - The matching-stage headroom is missed by design. A stacked current source under the inverter would lack
-  321 mV at slow_cold (schematic), so the matching stage stays a plain self-biased inverter.
+  325 mV at slow_cold (schematic), so the matching stage stays a plain self-biased inverter.
+- The 5 us wake is missed (6.0 to 9.0 us against 5 us, extracted layout), after three recorded attempts
+  (design notes). X must settle through the electrode capacitor to a fraction of a millivolt before out holds
+  its 1%.
