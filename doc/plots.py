@@ -134,13 +134,18 @@ def band_limit(axis, level, label):
     axis.hlines(level, *BAND, colors="k", linestyles="--", linewidth=1, label=label)
 
 
-def save(fig, name, revision):
+def save(fig, name, revision, colours=None):
+    """Write the figure; with colours, as a palette image of that many colours, for a plot of many lines."""
     fig.text(0.99, 0.005, f"Extracted layout of gerlna_core, commit {revision}, runs in doc/plots.txt",
              ha="right", va="bottom", fontsize=7, color="0.35")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     path = DOC / name
     fig.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(fig)
+    if colours:
+        from PIL import Image
+        with Image.open(path) as image:
+            image.convert("RGB").quantize(colours).save(path, optimize=True)
     size = path.stat().st_size
     if size > LARGEST_PNG:
         raise PlotError(f"{path} is {size} bytes, more than {LARGEST_PNG}")
@@ -244,6 +249,29 @@ def power_up(run, revision):
     save(fig, "powerup.png", revision)
 
 
+def wake(run, revision):
+    fig, axes = figure(height=600, rows=2)
+    colours = plt.get_cmap("tab20").colors
+    for axis, state in zip(axes[:, 0], run["states"].values()):
+        time = 1e6 * np.asarray(state["time_s"])
+        axis.plot(time, state["pulse"], color="0.6", linestyle=":", label="wake pulse")
+        for colour, (name, wave) in zip(colours, state["waves"].items()):
+            settled = 1e6 * state["settle_s"][name]
+            axis.plot(time, wave, color=colour, linewidth=1.0, label=f"{name}, {settled:.1f} us")
+            axis.plot(settled, np.interp(settled, time, wave), "o", color=colour, markersize=3)
+        axis.axvline(20, color="k", linestyle="--", linewidth=1, label="limit, 20 us")
+        axis.set_xlim(-0.5, 21)
+        axis.set_ylim(-0.05, run["vdd"] + 0.45)
+        axis.set_ylabel("Voltage (V)")
+        axis.grid(True, color="0.85", linewidth=0.5)
+        axis.legend(fontsize=6, ncol=5, loc="upper right")
+        side = "above" if state["offset_v"] > 0 else "below"
+        axis.set_title(f"Wake at tt, code {state['code']}, every net from {state['rail']}, X {abs(state['offset_v'])} V "
+                       f"{side} its operating point", fontsize=9)
+    axes[-1, 0].set_xlabel("Time from en rising (us)")
+    save(fig, "wake.png", revision, colours=64)
+
+
 def supply_rejection(curves, revision):
     fig, axes = figure()
     axis = axes[0, 0]
@@ -273,6 +301,7 @@ def main():
     trim_codes(runs.arrays(("doc/trim_codes.png",), "codes", "tt"), revision)
     rejection({corner: runs.rejection(("doc/rejection.png",), corner) for corner in CORNERS}, revision)
     power_up(runs.arrays(("doc/powerup.png",), "powerup", "tt"), revision)
+    wake(runs.arrays(("doc/wake.png",), "wake", "tt"), revision)
     supply_rejection({corner: runs.supply_rejection(("doc/psrr.png",), corner) for corner in CORNERS}, revision)
 
     heading = ("Runs behind the datasheet plots, written by doc/plots.py (make plots). Every run simulates the "
