@@ -914,6 +914,18 @@ The leakage of the open switches at 85 C shifts the nets that they hang on by ve
 at ff, 1.32 V, 85 C (operating point at mid-code), g2 sits 45 uV below vbn2, g3 69 uV below vg3, gbs 0.3 mV
 above vbs and gb2 0.95 mV above vbp2; the last two are inside the servo loop, which takes them up.
 
+The open switches' capacitance, read from the kit models' operating point of each switch with its gate at
+the rail that holds it open (scratch deck, tt, 27 C, terminals at 0.55 V and 0.45 V), is overlap plus drain
+junction: 4.5 fF and 2.6 fF for the 8 um NMOS across Rf, 3.4 fF and 2.3 fF for the PMOS beside it, so the
+gate adds about 13 fF at X and as much at Y. That is 0.9% of C_X, and the model bench read C_X = 1.50 pF at
+slow_cold at commit 02405b7 against 1.48 pF at commit f906a46, before the switches. A 1 um switch adds 0.9 fF (NMOS) or 0.7 fF (PMOS); g2
+carries three of them, 2.5 fF beside Cc2 and M2's gate. The series switches in the inverter sit at the
+sources of Mn1 and Mp1, not at X, and act through the 10 ohm of each, which the S11 figures above include.
+In the noise budget the switches add each its channel's thermal noise only while on: 10 ohm in series with the
+source of an inverter device adds about R gm / gamma of its noise power, at most 3% with gm1 = 2.65 mS, and
+the release runs before and after the power-down pin give the same worst noise figure, 1.589 dB (table below).
+The offset budget takes the leakage shifts above.
+
 Attempts at the 5 us wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -937,8 +949,8 @@ out moves and the servo settles again. X itself needs about 7 time constants of 
 from 0.4 V to within the fraction of a millivolt that keeps out within 1%, some 6 us at the slow corners, so
 the wake_fast stretch row is out of reach while X wakes from a long sleep through the electrode capacitor.
 
-Two benches after the pin change
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Three benches after the pin change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first release run of the power-down design (``make signoff RELEASE=1`` at commit fb53009) failed the
 ``dac_headroom`` row with -49.2 mV at slow_cold, against 131.3 mV before. The ``dachead`` bench biases its
@@ -949,6 +961,13 @@ slow_cold and 63.7 mV at slow_hot (``signoff sim signoff/gerlna.toml dachead``, 
 the fix). The same run voided the ``match_headroom`` stretch row, because its deck instantiates lna_match with
 the old pins. It now ties the switches on and the wake gate off, as when awake, and reads -325.2 mV at
 slow_cold on the schematic (-321.2 mV before, the series switches' drop).
+
+A third bench fault showed at the crossings (``make crossings`` at commit 5d1627c): the ``enable`` bench at ss,
+1.32 V, -20 C with rppd and MIM high stopped at 7.40 us, as the wake pulse ended after the 300 ns low, with
+a time step too small at the chip reference's diode. The reference model fed its bare diode from an ideal
+20 uA source. It now carries 1 pF on the diode's gate line, the decoupling that a reference shared across a
+chip has, and the same run ends with every node settled 7.29 us after en rises (``signoff sim signoff/crossings/crossings.toml enable --corner slow_cold_high``, extracted,
+with the change). The four locked corners had run through with the bare diode.
 
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -303,7 +303,10 @@ mode changes by hand. The last column names what now covers each case.
        servo output is held by a preset whose current follows the code. The servo loop's gain is under -7 dB
        at every frequency while the preset holds it, so no second stability case arises.
      - ``wake`` row with every net of the macro, the Mbs gate among them, started at each rail, at codes 0
-       and 15; ``function`` rows at every corner with the 20 us waits.
+       and 15; ``function`` rows at every corner with the 20 us waits. The loop gain in the preset mode is
+       from a scratch copy of the ``servo`` deck on the schematic with the delay node held at vdd, at tt,
+       slow_cold and fast_cold, recorded in the design notes; no committed bench holds the pulse, because it
+       is an internal net that an AC deck of the extraction cannot drive.
    * - 24
      - An RC delay on the edge of en gives no pulse after a 100 ns low, nor on a 20 us supply ramp with en
        tied high, and the macro then restarts as at power-up.
