@@ -2,8 +2,7 @@
 * A PMOS mirror output on the chip's always-on supply, as the chip's reference generator drives the pin. When
 * the macro opens the pin, it rises to the mirror's compliance and the current stops. The generator's own
 * diode carries the 20 uA, and its gate line carries the 1 pF of decoupling that a reference shared across a
-* chip has. Without it the ideal source into the bare diode stopped a transient at the wake pulse's end with a
-* time step too small (enable bench, ss, 1.32 V, -20 C, rppd and MIM high).
+* chip has.
 vreference_supply reference_supply 0 {vdd}
 ireference reference_diode 0 20u
 xreference_diode reference_diode reference_diode reference_supply reference_supply sg13_lv_pmos w=8u l=4u ng=2

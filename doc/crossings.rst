@@ -4,10 +4,17 @@ Crossings
 Before the corners count as closed, the shortest bench of each block was run once, outside CI, at the
 crossings that the specification's ranges allow beyond the four locked corners. The corners are defined in
 ``signoff/crossings/crossings.toml`` and the runs are ``make crossings`` (``signoff sim`` of each bench at each
-corner), on the extracted layout of the drawn core. The table is the half-current design at commit a59d757, each
-bench run by ``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``. No mismatch was
-drawn. The searches of
-the ``lna``, ``largesignal`` and ``cancel`` benches read each code by AC at 30 MHz, as in the sign-off.
+corner), on the extracted layout of the drawn core. No mismatch was drawn. The searches of the ``lna``,
+``largesignal`` and ``cancel`` benches read each code by AC at 30 MHz, as in the sign-off; the power-down
+benches hold the code on the pins.
+
+Amplifier
+---------
+
+The power-down design at commit 5d1627c, each bench run by ``signoff sim signoff/crossings/crossings.toml
+BENCH --corner CORNER`` (``make crossings``; the start-up, supply, large-signal and cancel runs of
+fast_slow_passives and all of slow_cold_high ran with ``--out build/crossings/CORNER-BENCH``, three at a
+time, after the serial run was stopped).
 
 .. list-table::
    :header-rows: 1
@@ -25,52 +32,116 @@ the ``lna``, ``largesignal`` and ``cancel`` benches read each code by AC at 30 M
      - Rejection (dB)
    * - fast_hot_low
      - ff, 1.14 V, 85 C, rppd and MIM low
-     - 16.50
+     - 16.46
      - 1.65
-     - -16.9
-     - 82.4
-     - 79.8
-     - 10.3
+     - -16.4
+     - 81.2
+     - 79.6
+     - 6.2
      - 2.74
      - 0.09
-     - 28.1
+     - 28.6
    * - slow_fast_passives
      - ss, 1.14 V, 27 C, rppd and MIM low
-     - 17.01
+     - 16.96
      - 1.32
-     - -12.6
-     - 77.9
-     - 79.5
-     - 11.2
-     - 2.39
+     - -11.8
+     - 76.8
+     - 79.2
+     - 7.6
+     - 2.38
      - 0.03
-     - 27.7
+     - 28.2
    * - fast_slow_passives
      - ff, 1.32 V, 27 C, rppd and MIM high
-     - 18.77
+     - 18.72
      - 1.01
-     - -16.4
-     - 88.8
-     - 74.1
-     - 14.5
-     - 3.09
+     - -16.9
+     - 87.3
+     - 73.5
+     - 7.0
+     - 3.08
      - 0.09
-     - 37.2
+     - 39.4
    * - slow_cold_high
      - ss, 1.32 V, -20 C, rppd and MIM high
-     - 19.13
+     - 19.08
      - 0.83
-     - -18.0
-     - 81.3
-     - 72.9
-     - 16.6
+     - -17.3
+     - 80.0
+     - 72.2
+     - 7.4
      - 2.68
-     - 0.09
-     - 32.8
+     - 0.08
+     - 33.7
 
 Every row's limit holds at every crossing, so no case was added to the project's rows. The tightest figures
-are the gain at fast_hot_low, 16.50 dB against 14 dB, and the noise figure there, 1.65 dB against 3.0 dB. The
-rejection column is the cancellation bench at the code found at that crossing.
+are the gain at fast_hot_low, 16.46 dB against 14 dB, and S11 at slow_fast_passives, -11.8 dB against -8 dB.
+The rejection column is the cancellation bench at the code found at that crossing. The supply column is not
+the supply row, which holds at tt only.
 
-The 4.66 mA design at commit 0d9fb61 gave, at the same crossings, a gain of 15.16 dB and a noise figure of
+The half-current design before the power-down pin (commit a59d757) gave at the same crossings a least gain of
+16.50 dB and a noise figure of 1.65 dB at fast_hot_low, S11 of -12.6 dB at slow_fast_passives and start-up
+times of 10.3 to 16.6 us. The power-down design loses 0.8 dB of S11 at slow_fast_passives, through the series
+switches in the inverter (design notes, power-down section), and starts in 6.2 to 7.6 us, because a power-up
+now gets the wake pulse. The 4.66 mA design at commit 0d9fb61 gave a gain of 15.16 dB and a noise figure of
 2.22 dB at fast_hot_low, and S11 of -10.2 dB at slow_fast_passives.
+
+Power-down and wake
+-------------------
+
+The ``offcurrent``, ``wake`` and ``enable`` benches at commit 8c5d84c, whose only change from 5d1627c that
+these benches see is the chip reference's 1 pF on its diode's gate line, run as above with ``--out
+build/crossings/CORNER-BENCH``. The wake columns are the latest of the four states from a long sleep, X when
+the pulse ends and the gain step at 30 MHz right after the wake time; the last column is the latest wake
+after en low for 50 ns or 300 ns and after the 20 us and 100 us supply ramps with en tied high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Off current (uA)
+     - iref with en low (nA)
+     - Wake (us)
+     - X at the pulse's end (mV)
+     - Gain after the wake (dB)
+     - Short lows and ramps (us)
+   * - fast_hot_low
+     - 1.28
+     - 3.9
+     - 6.64
+     - 0.80
+     - 0.09
+     - 6.49
+   * - slow_fast_passives
+     - 0.006
+     - 0.003
+     - 7.51
+     - 2.00
+     - 0.13
+     - 6.48
+   * - fast_slow_passives
+     - 0.16
+     - 0.43
+     - 7.36
+     - 0.47
+     - 0.07
+     - 9.40
+   * - slow_cold_high
+     - 0.002
+     - 0.0006
+     - stopped
+     - 
+     - 
+     - 9.42
+
+The off current at fast_hot_low, 1.28 uA, lies above the 1 uA that holds at the four locked corners and
+inside the 5 uA that the specification sets for ff at 85 C, where the leakage of the wide devices rises.
+Every other figure is inside its row's limit.
+
+The ``wake`` bench at slow_cold_high stopped with a time step too small as the wake pulse ended, in the
+state with every net at vdd, X 0.4 V below its operating point and code 15, so that crossing has no wake
+figure at commit 8c5d84c and the item stays open here. The same bench with the reference's diode bare (commit
+5d1627c) went through there with a wake of 7.37 us, X 0.58 mV off at the pulse's end and a gain step of 0.03
+dB, while the ``enable`` bench with the bare diode stopped in the same way. The design notes (three benches
+after the pin change) record what was tried.

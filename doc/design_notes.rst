@@ -917,7 +917,7 @@ above vbs and gb2 0.95 mV above vbp2; the last two are inside the servo loop, wh
 The open switches' capacitance, read from the kit models' operating point of each switch with its gate at
 the rail that holds it open (scratch deck, tt, 27 C, terminals at 0.55 V and 0.45 V), is overlap plus drain
 junction: 4.5 fF and 2.6 fF for the 8 um NMOS across Rf, 3.4 fF and 2.3 fF for the PMOS beside it, so the
-gate adds about 13 fF at X and as much at Y. That is 0.9% of C_X, and the model bench read C_X = 1.50 pF at
+gate adds about 13 fF at X, inside the 20 fF that the plan allows, and as much at Y. That is 0.9% of C_X, and the model bench read C_X = 1.50 pF at
 slow_cold at commit 02405b7 against 1.48 pF at commit f906a46, before the switches. A 1 um switch adds 0.9 fF (NMOS) or 0.7 fF (PMOS); g2
 carries three of them, 2.5 fF beside Cc2 and M2's gate. The series switches in the inverter sit at the
 sources of Mn1 and Mp1, not at X, and act through the 10 ohm of each, which the S11 figures above include.
@@ -962,12 +962,19 @@ the fix). The same run voided the ``match_headroom`` stretch row, because its de
 the old pins. It now ties the switches on and the wake gate off, as when awake, and reads -325.2 mV at
 slow_cold on the schematic (-321.2 mV before, the series switches' drop).
 
-A third bench fault showed at the crossings (``make crossings`` at commit 5d1627c): the ``enable`` bench at ss,
+A third stop showed at the crossings (``make crossings`` at commit 5d1627c): the ``enable`` bench at ss,
 1.32 V, -20 C with rppd and MIM high stopped at 7.40 us, as the wake pulse ended after the 300 ns low, with
 a time step too small at the chip reference's diode. The reference model fed its bare diode from an ideal
-20 uA source. It now carries 1 pF on the diode's gate line, the decoupling that a reference shared across a
-chip has, and the same run ends with every node settled 7.29 us after en rises (``signoff sim signoff/crossings/crossings.toml enable --corner slow_cold_high``, extracted,
-with the change). The four locked corners had run through with the bare diode.
+20 uA source, so its gate line now carries 1 pF, the decoupling that a reference shared across a chip has
+(commit 8c5d84c). That run then went through, but the ``wake`` bench at the same crossing, which had gone
+through with the bare diode, stopped in the same way at 7.13 us, again as the pulse ended. Run by hand from
+the same deck, the stop came and went with any small change: a 10 ns longest step, 10 pF, the 1 pF to
+ground, 100 Mohm across the source, rshunt, trtol=1 or the reference's lines moved to the end of the deck each
+let the run through, while itl4=100 stopped at the same time (ngspice 45, extraction at commit 8c5d84c).
+Nothing in the waves before the stop moves fast: the detector node rises over some 250 ns and the reference
+diode holds within 1 uV. This looks like the time-step trap that the kit's MOS models are known for rather
+than a state of the circuit, but its cause was not found. The four locked corners run through, and a run
+with an ngspice error counts as failed, so the crossing's wake figure stays open in the crossings record.
 
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
