@@ -86,9 +86,17 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
+# Current tolerance of Newton's method in the wake transients. With ngspice's 1 pA, some records stopped with a
+# time step too small as the wake pulse ended. itl4=100 or another vntol stopped them at the same point, while
+# 3 pA let each through, so a device current there does not settle to 1 pA. 10 pA lies far below every
+# current that these benches read.
+ABSTOL = 1e-11
+
+
 def deck(title, corner, stimulus, initial=""):
     reference = (ROOT / "benches/reference.spi").read_text()
-    return (f"* {title}\n{corner_header(**corner)}{cells()}.include \"{ROOT}/netlist/gerlna.spice\"\n{reference}\n"
+    return (f"* {title}\n{corner_header(**corner)}.option abstol={ABSTOL:g}\n{cells()}"
+            f".include \"{ROOT}/netlist/gerlna.spice\"\n{reference}\n"
             f"* PINS\n{stimulus.pins()}\n"
             "xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna\n"
             "cl out 0 2p\nrl out 0 5k\n" + initial + ".end\n")
