@@ -90,11 +90,10 @@ now gets the wake pulse. The 4.66 mA design at commit 0d9fb61 gave a gain of 15.
 Power-down and wake
 -------------------
 
-The ``offcurrent``, ``wake`` and ``enable`` benches at commit 8c5d84c, whose only change from 5d1627c that
-these benches see is the chip reference's 1 pF on its diode's gate line, run as above with ``--out
-build/crossings/CORNER-BENCH``. The wake columns are the latest of the four states from a long sleep, X when
-the pulse ends and the gain step at 30 MHz right after the wake time; the last column is the latest wake
-after en low for 50 ns or 300 ns and after the 20 us and 100 us supply ramps with en tied high.
+The ``offcurrent``, ``wake`` and ``enable`` benches at commit 50f1a81, run as above with ``--out
+build/check/CORNER-BENCH``. The wake columns are the latest of the four states from a long sleep, X when the
+pulse ends and the gain step at 30 MHz right after the wake time. The last column is the latest wake after en
+low for 50 ns or 300 ns and after the 20 us and 100 us supply ramps with en tied high.
 
 .. list-table::
    :header-rows: 1
@@ -110,38 +109,36 @@ after en low for 50 ns or 300 ns and after the 20 us and 100 us supply ramps wit
      - 1.28
      - 3.9
      - 6.64
-     - 0.80
-     - 0.09
+     - 0.66
+     - 0.08
      - 6.49
    * - slow_fast_passives
      - 0.006
      - 0.003
      - 7.51
      - 2.00
-     - 0.13
+     - 0.12
      - 6.48
    * - fast_slow_passives
      - 0.16
      - 0.43
      - 7.36
-     - 0.47
+     - 0.46
      - 0.07
      - 9.40
    * - slow_cold_high
      - 0.002
      - 0.0006
-     - stopped
-     - 
-     - 
+     - 7.37
+     - 0.60
+     - 0.02
      - 9.42
 
 The off current at fast_hot_low, 1.28 uA, lies above the 1 uA that holds at the four locked corners and
 inside the 5 uA that the specification sets for ff at 85 C, where the leakage of the wide devices rises.
 Every other figure is inside its row's limit.
 
-The ``wake`` bench at slow_cold_high stopped with a time step too small as the wake pulse ended, in the
-state with every net at vdd, X 0.4 V below its operating point and code 15, so that crossing has no wake
-figure at commit 8c5d84c and the item stays open here. The same bench with the reference's diode bare (commit
-5d1627c) went through there with a wake of 7.37 us, X 0.58 mV off at the pulse's end and a gain step of 0.03
-dB, while the ``enable`` bench with the bare diode stopped in the same way. The design notes (three benches
-after the pin change) record what was tried.
+At commit 5d1627c the ``enable`` bench at slow_cold_high stopped with a time step too small as the wake pulse
+ended, and so did the ``wake`` bench there once the chip reference had a 1 pF on its diode. The wake
+transients now run with a current tolerance of 10 pA (design notes, three benches after the pin change), and
+every run above went through.

@@ -962,19 +962,22 @@ the fix). The same run voided the ``match_headroom`` stretch row, because its de
 the old pins. It now ties the switches on and the wake gate off, as when awake, and reads -325.2 mV at
 slow_cold on the schematic (-321.2 mV before, the series switches' drop).
 
-A third stop showed at the crossings (``make crossings`` at commit 5d1627c): the ``enable`` bench at ss,
-1.32 V, -20 C with rppd and MIM high stopped at 7.40 us, as the wake pulse ended after the 300 ns low, with
-a time step too small at the chip reference's diode. The reference model fed its bare diode from an ideal
-20 uA source, so its gate line now carries 1 pF, the decoupling that a reference shared across a chip has
-(commit 8c5d84c). That run then went through, but the ``wake`` bench at the same crossing, which had gone
-through with the bare diode, stopped in the same way at 7.13 us, again as the pulse ended. Run by hand from
-the same deck, the stop came and went with any small change: a 10 ns longest step, 10 pF, the 1 pF to
-ground, 100 Mohm across the source, rshunt, trtol=1 or the reference's lines moved to the end of the deck each
-let the run through, while itl4=100 stopped at the same time (ngspice 45, extraction at commit 8c5d84c).
-Nothing in the waves before the stop moves fast: the detector node rises over some 250 ns and the reference
-diode holds within 1 uV. This looks like the time-step trap that the kit's MOS models are known for rather
-than a state of the circuit, but its cause was not found. The four locked corners run through, and a run
-with an ngspice error counts as failed, so the crossing's wake figure stays open in the crossings record.
+A third stop showed at the crossings (``make crossings`` at commit 5d1627c). The ``enable`` bench at ss,
+1.32 V, -20 C with rppd and MIM high stopped at 7.40 us, as the wake pulse ended after the 300 ns low, with a
+time step too small and ngspice naming the chip reference's diode. A 1 pF on that diode's gate line let that
+run through, but the ``wake`` bench at the same crossing then stopped in the same way at 7.13 us, and the whole
+CI run of commit 192bd3f stopped the ``wake`` bench at slow_cold at 7.32 us, each as the pulse ended. Run by
+hand from the decks (ngspice 45, extraction), the stops kept their times with itl4=100 or with vntol moved by
+1%, so Newton's iterations were not short and the node voltages were not the limit. With abstol, the current
+tolerance, at 3 pA or 10 pA instead of 1 pA, each of the three decks ran to its end. Nothing in the waves
+before a stop moves fast: the detector node rises over some 250 ns and the reference diode holds within 1 uV.
+So some device current there does not settle to 1 pA, which the time step cannot mend. The wake
+transients (``wake``, ``enable`` and ``wakecancel``) now run with abstol at 10 pA, far below every current
+that they read, and the chip reference has its bare diode again. At the four locked corners the wake and
+wake-sequence figures moved by under 0.003 us, the gain step after the wake by under 0.02 dB and the held-code
+rejection change by under 0.001 dB against the release run at 75ca320 (``signoff sim
+signoff/gerlna.toml BENCH --corner CORNER``, extracted, commit 50f1a81), and every crossing now runs through
+(the crossings record).
 
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -143,7 +143,7 @@ reads, and `make picture` renders `doc/gerlna_core.png` from it. `make crossings
 the crossings outside the locked corners (`doc/crossings.rst`). `make plots` simulates the extracted core at the
 four locked corners through `signoff/datasheet/datasheet.toml` and the cancel bench, and redraws the datasheet
 plots in `doc/` (gain and noise figure, S11, the trim response against code, the rejection over mismatch samples,
-the power-up and the supply rejection), with their runs listed in `doc/plots.txt`. `make yield` runs the trim
+the power-up, a wake from a long sleep and the supply rejection), with their runs listed in `doc/plots.txt`. `make yield` runs the trim
 procedure on 10,000 model instances a corner and writes `doc/yield.rst`.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and its shared

@@ -135,7 +135,7 @@ the tt value (the median of the tt samples where the row runs on samples).
 ![Gain from the EMF and noise figure, 10 to 100 MHz](gain_nf.png)
 
 Gain and noise figure at the four corners with the production-trim code held (extracted layout, `make plots`
-at commit 8c5d84c, runs listed in `doc/plots.txt`).
+at commit 50f1a81, runs listed in `doc/plots.txt`).
 
 ![Input reflection against 400 ohm](s11.png)
 
@@ -145,12 +145,12 @@ Input reflection against 400 ohm at the four corners (extracted layout, the same
 
 Rejection of the injected current at 30 MHz on the 20 mismatch samples of each corner, each trimmed at its
 corner (extracted layout, `signoff sim signoff/gerlna.toml cancel --corner CORNER` from `make plots` at commit
-8c5d84c).
+50f1a81).
 
 ![Bias nodes at power-up](powerup.png)
 
 The bias nodes and out from the supply ramp at tt, with en tied high, and the time at which each enters 1% of
-its final value (extracted layout, `make plots` at commit 8c5d84c). The wake pulse holds the servo at its
+its final value (extracted layout, `make plots` at commit 50f1a81). The wake pulse holds the servo at its
 preset until about 5 us, and the servo then corrects out by a few millivolts.
 
 ![Wake from a long sleep](wake.png)
@@ -160,7 +160,7 @@ of the macro at vss with X 0.4 V below its operating point at code 0 (top), and 
 0.4 V above it at code 15 (bottom). Each dot is where that node enters 1% of its final value, and the wake
 time is the latest of them, 6.1 us and 7.0 us here. These are two of the four states of the `wake` row
 (extracted layout, `signoff sim signoff/datasheet/datasheet.toml wake --corner tt` from `make plots` at
-commit 8c5d84c, with the chip reference's 1 pF; the row's own figures are in the table above).
+commit 50f1a81; the row's own figures are in the table above).
 
 ![Supply rejection from 1 to 100 MHz](psrr.png)
 
@@ -259,7 +259,7 @@ instances of the cancellation row in the run of the table above was flagged.
 ![In-phase response at each code](trim_codes.png)
 
 The in-phase response that the procedure reads at each code at tt, by AC at 30 MHz, with the code found and
-the interpolated null (extracted layout, `make plots` at commit 8c5d84c).
+the interpolated null (extracted layout, `make plots` at commit 50f1a81).
 
 ## Model
 
