@@ -326,4 +326,5 @@ mode changes by hand. The last column names what now covers each case.
      - The CI record of revision 3 was 179.6 CPU-minutes, and the new benches and devices add 10 to 20%.
      - medium
      - The CPU budget is held on the machine that runs CI and recorded with each landing.
-     - CPU and wall time of CI in ``doc/runtime.rst``.
+     - CPU and wall time of CI in the run-time record: 92.6 CPU-minutes and 921 s on 8 cores at commit
+       819f555, the landing of the power-down design.

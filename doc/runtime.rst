@@ -11,6 +11,18 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, power-down design: tests, GDS, the four
+       sign-off configurations with their faults, pending list
+     - 921 s wall, 92.6 min of CPU (5418 s user, 137 s system), every configuration SIGNOFF PASS
+     - ``/usr/bin/time -v bash .ci/run`` at commit 819f555 on this 8-core machine, with a copy of the shared
+       folder beside the clone, nothing else running
+   * - The same at commit 192bd3f, before the wake transients' current tolerance
+     - 910 s wall, 94.7 min of CPU (5548 s user, 130 s system), SIGNOFF FAIL: the ``wake`` bench stopped
+       at slow_cold with a time step too small (design notes, three benches after the pin change)
+     - ``/usr/bin/time -v bash .ci/run``, as above
+   * - ``make plots``, power-down design with the wake plot
+     - 9 min 56 s wall, 16.7 min of CPU (944 s user, 57 s system)
+     - ``/usr/bin/time -v make plots`` at commit 50f1a81, ``-j 2``, nothing else running
    * - Whole ``signoff run signoff/gerlna.toml --release``, power-down design, three faults
      - 13 min 7 s wall, 92.4 min of CPU (5416 s user, 128 s system), SIGNOFF PASS
      - ``/usr/bin/time -v make signoff RELEASE=1`` at commit 75ca320, this machine, eight runs at once and
