@@ -266,8 +266,9 @@ def wake(run, revision):
         axis.grid(True, color="0.85", linewidth=0.5)
         axis.legend(fontsize=6, ncol=5, loc="upper right")
         side = "above" if state["offset_v"] > 0 else "below"
-        axis.set_title(f"Wake at tt, code {state['code']}, every net from {state['rail']}, X {abs(state['offset_v'])} V "
-                       f"{side} its operating point", fontsize=9)
+        offset = abs(state["offset_v"])
+        axis.set_title(f"Wake at tt, code {state['code']}, every net from {state['rail']}, X {offset} V {side} its "
+                       "operating point", fontsize=9)
     axes[-1, 0].set_xlabel("Time from en rising (us)")
     save(fig, "wake.png", revision, colours=64)
 
