@@ -45,20 +45,25 @@ def test_code_levels_follow_the_bits():
 
 # TWO WAYS TO READ A CODE
 
-def test_ac_reading_gives_the_phasor_of_a_capture(amplifier):
+def assert_ac_reading_gives_the_phasor_of_a_capture(bench_under_test, codes):
+    """Each code read by a capture and by AC agrees within 2% of the span of codes 0 to 15."""
     readings = {}
-    for code in (0, 8, 15):
-        amplifier.set_code(code)
-        amplifier.set_test(True)
+    for code in codes:
+        bench_under_test.set_code(code)
+        bench_under_test.set_test(True)
         try:
-            captured = trim.response(amplifier.capture(), TONE)
+            captured = trim.response(bench_under_test.capture(), TONE)
         finally:
-            amplifier.set_test(False)
-        readings[code] = (captured, amplifier.code_response(code))
+            bench_under_test.set_test(False)
+        readings[code] = (captured, bench_under_test.code_response(code))
     span = abs(readings[0][1] - readings[15][1])
     assert span > 0.01
     for captured, computed in readings.values():
         assert abs(captured - computed) < 0.02 * span
+
+
+def test_ac_reading_gives_the_phasor_of_a_capture(amplifier):
+    assert_ac_reading_gives_the_phasor_of_a_capture(amplifier, (0, 8, 15))
 
 
 def test_ac_search_sets_the_code_it_found(amplifier):
@@ -86,19 +91,7 @@ def macro(tmp_path_factory):
 
 
 def test_held_macro_ac_reading_gives_the_phasor_of_a_capture(macro):
-    readings = {}
-    for code in (0, 15):
-        macro.set_code(code)
-        macro.set_test(True)
-        try:
-            captured = trim.response(macro.capture(), TONE)
-        finally:
-            macro.set_test(False)
-        readings[code] = (captured, macro.code_response(code))
-    span = abs(readings[0][1] - readings[15][1])
-    assert span > 0.01
-    for captured, computed in readings.values():
-        assert abs(captured - computed) < 0.02 * span
+    assert_ac_reading_gives_the_phasor_of_a_capture(macro, (0, 15))
     with pytest.raises(ValueError):
         macro.code_response(16)
 
