@@ -5,7 +5,7 @@ BENCH ?= lna
 CORNER ?= tt
 RUN ?= build/signoff/gerlna
 
-.PHONY: deps run test sim signoff tables lock clean crossings gds picture plots yield
+.PHONY: deps run test sim signoff tables lock clean crossings gds picture plots yield lef
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,19 @@ lock:
 
 gds:
 	$(PYTHON_EXE) layout/gerlna_core.py
+
+build/gds/gerlna.gds:
+	$(MAKE) gds
+
+# LEF ABSTRACT
+# CI builds build/lef/gerlna.lef alone and compares it with the committed lef/gerlna.lef, so this rule must
+# never write into lef/.
+build/lef/gerlna.lef: build/gds/gerlna.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< $@
+
+lef: gds
+	$(MAKE) build/lef/gerlna.lef
+	mkdir -p lef && cp build/lef/gerlna.lef lef/gerlna.lef
 
 picture: gds
 	$(PYTHON_EXE) layout/picture.py
