@@ -49,6 +49,8 @@ def pin_use(name):
 
 
 def pin_direction(name):
+    if name in POWER:
+        return "INOUT"
     return "OUTPUT" if name in OUTPUTS else "INPUT"
 
 

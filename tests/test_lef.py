@@ -35,6 +35,7 @@ def test_layer_map_names_routing_layers_bottom_up():
 def test_pin_kinds():
     assert (pin_use("vdd"), pin_use("vss"), pin_use("in")) == ("POWER", "GROUND", "SIGNAL")
     assert (pin_direction("out"), pin_direction("in"), pin_direction("trim0")) == ("OUTPUT", "INPUT", "INPUT")
+    assert (pin_direction("vdd"), pin_direction("vss")) == ("INOUT", "INOUT")
 
 
 def test_output_is_sorted():
