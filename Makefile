@@ -1,5 +1,13 @@
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+
+# PYTHON
+# The packages go into a virtual environment under build/, because a system Python that PEP 668 marks as
+# externally managed refuses pip. Its bin folder leads the PATH of every recipe, so the python3 of each bench
+# that signoff starts is this one too. It sees the system's packages, and pip adds only what is missing.
+VENV := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/gerlna.toml
 BENCH ?= lna
 CORNER ?= tt
@@ -7,8 +15,13 @@ RUN ?= build/signoff/gerlna
 
 .PHONY: deps run test sim signoff tables lock clean crossings gds picture plots yield
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "make: no python3 on the PATH" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 run: deps
 	PYTHONPATH=. $(PYTHON) benches/lna.py
@@ -16,16 +29,16 @@ run: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The run empties its folder first, so the commit taken at its start is written there once it ends
-signoff:
+signoff: deps
 	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty); \
 	signoff run $(CONFIG) --out $(RUN) $(if $(JOBS),-j $(JOBS)) $(if $(RELEASE),--release); status=$$?; \
 	mkdir -p $(RUN) && echo $$commit > $(RUN)/commit; exit $$status
 
-tables:
+tables: deps
 	$(PYTHON) doc/tables.py --run $(RUN) --config $(CONFIG) $(if $(COMMIT),--commit $(COMMIT))
 
 lock:
@@ -37,7 +50,7 @@ gds:
 picture: gds
 	$(PYTHON_EXE) layout/picture.py
 
-plots: gds
+plots: deps gds
 	$(PYTHON) doc/plots.py
 
 clean:
@@ -46,7 +59,7 @@ clean:
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives slow_cold_high
 CROSSING_BENCHES := lna loop servo startup supply largesignal cancel offcurrent wake enable
 
-crossings: gds
+crossings: deps gds
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner; \
 	done; done

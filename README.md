@@ -151,7 +151,12 @@ library (`NGSPICE_LIBRARY` names it, `/usr/local/lib/libngspice.so` by default),
 its Python module (`PYTHON_EXE`, `/opt/eda/bin/python3` by default), and the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is signed off. While parts of the
 specification are still open, the run ends `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `signoff/pending` lists every
-open item with its reason. scikit-rf is used for S11 and is installed from PyPI with numpy and scipy.
+open item with its reason. `make deps`, which the other targets call, makes a virtual environment in
+`build/venv` from the `python3` on the PATH, with the system's packages visible, and installs into it what
+`requirements.txt` names and the system lacks (numpy, scipy, scikit-rf for S11, matplotlib and pytest, from
+PyPI). So a system Python that refuses pip (PEP 668) serves as well. The Makefile puts `build/venv/bin` first on
+the PATH of its recipes, so the benches that signoff starts run on that interpreter too. To call `signoff`
+outside make, put `build/venv/bin` first on the PATH in the same way.
 
 ## Layout of the repository
 
