@@ -13,7 +13,7 @@ BENCH ?= lna
 CORNER ?= tt
 RUN ?= build/signoff/gerlna
 
-.PHONY: deps run test sim signoff tables lock clean crossings gds picture plots yield lef
+.PHONY: deps run test sim signoff tables lock clean crossings gds picture plots characterise yield lef
 
 deps: $(VENV)/installed
 
@@ -65,6 +65,9 @@ picture: gds
 
 plots: deps gds
 	$(PYTHON) doc/plots.py
+
+characterise: deps gds
+	$(PYTHON) doc/characterise.py
 
 clean:
 	rm -rf build

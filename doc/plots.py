@@ -45,12 +45,13 @@ def commit():
 # RUNS
 
 class Runs:
-    def __init__(self, revision):
+    def __init__(self, revision, folder=RUNS):
         self.revision = revision
+        self.folder = folder
         self.records = []
 
     def sim(self, plots, config, bench, corner):
-        out = RUNS / bench / corner
+        out = self.folder / bench / corner
         command = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(CORES), "--out", str(out)]
         text = " ".join(command)
         for plot in plots:
@@ -67,8 +68,8 @@ class Runs:
             raise PlotError(f"{text} did not simulate the extraction of gerlna_core ({netlist})")
         return ROOT / out / "spec"
 
-    def arrays(self, plots, bench, corner):
-        path = self.sim(plots, DATASHEET, bench, corner) / bench / corner / f"{bench}.json"
+    def arrays(self, plots, bench, corner, config=DATASHEET):
+        path = self.sim(plots, config, bench, corner) / bench / corner / f"{bench}.json"
         if not path.is_file():
             raise PlotError(f"the {bench} bench left no {path}")
         return json.loads(path.read_text())
@@ -134,9 +135,9 @@ def band_limit(axis, level, label):
     axis.hlines(level, *BAND, colors="k", linestyles="--", linewidth=1, label=label)
 
 
-def save(fig, name, revision, colours=None):
+def save(fig, name, revision, colours=None, runs="doc/plots.txt"):
     """Write the figure; with colours, as a palette image of that many colours, for a plot of many lines."""
-    fig.text(0.99, 0.005, f"Extracted layout of gerlna_core, commit {revision}, runs in doc/plots.txt",
+    fig.text(0.99, 0.005, f"Extracted layout of gerlna_core, commit {revision}, runs in {runs}",
              ha="right", va="bottom", fontsize=7, color="0.35")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     path = DOC / name

@@ -7,6 +7,15 @@ M3 add the signal while the inverter's own noise cancels at the output. Cancella
 so a 4-bit current DAC on I(M2) trims the ratio. The tester finds the code once at 27 C and 1.2 V by the
 procedure below, and the code is then held over supply and temperature.
 
+## Typical performance
+
+The rows of the specification that a receiver budget starts from, with the figures it needs beyond them
+(compression, intercept, noise density, band and what a pad may add at in). The full tables by corner are in
+the electrical characteristics below and in `doc/characterisation.rst`.
+
+<!-- BEGIN GENERATED typical -->
+<!-- END GENERATED typical -->
+
 ## Block diagram
 
 ```
