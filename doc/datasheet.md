@@ -317,6 +317,20 @@ pin pairs apart and for the top.
 
 The drawn core, rendered by `make picture` from the GDS of `make gds`.
 
+The abstract `lef/gerlna.lef` (`make lef`, from the GDS) gives the cell as 289.2 um by 342.71 um with its
+origin 0.65 um below the drawn lower edge. The twelve pins are their drawn Metal3 shapes, 2 um deep at the
+top edge between x = 250.8 um and 280.2 um.
+
+| Pin | Width (um) | Use |
+|---|---|---|
+| vdd, vss | 4.0 | POWER, GROUND |
+| out | 1.2 | signal |
+| iref | 0.4 | signal |
+| in, en, test_en, test_in, trim3 to trim0 | 0.3 | signal |
+
+Every other drawn shape from Metal1 to TopMetal1 is an obstruction, with no blanket blockage, so a router
+sees the cell's own wiring on each layer.
+
 ## Open items
 
 `signoff run signoff/gerlna.toml --release` at commit 75ca320 ended SIGNOFF PASS: every binding row is met at
