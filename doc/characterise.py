@@ -6,6 +6,7 @@ import numpy as np
 
 # The script's own folder leads sys.path, so the plots' runs and drawing are shared
 import plots
+from gerlna.response import band_edges
 from plots import BAND, COLOURS, CORNERS, DOC, ROOT, PlotError, figure, frequency_axis, save
 
 RUNS = Path("build/characterise")
@@ -57,6 +58,11 @@ def in_band(frequency, values):
     if not inside.any():
         raise PlotError("a curve holds no point from 10 to 100 MHz")
     return np.asarray(values)[inside]
+
+
+def centred(run):
+    """Gain at 30 MHz and the edges 3 dB under it."""
+    return band_edges(run["frequency_hz"], run["gain_db"], reference=30e6)
 
 
 def number(value, digits=3):
@@ -194,11 +200,17 @@ def report(runs, figures, revision):
                           + ["Worst NF, 10 to 100 MHz (dB)"], rows))
     text += ["", ".. image:: noise.png", ""]
 
-    text += ["Band", "----", "", "The -3 dB edges of the gain from the EMF under its peak, by AC.", ""]
-    text.append(rst_table(
-        ["Corner", "Peak gain", "At", "Lower edge", "Upper edge"],
-        [[corner, f"{run['peak_db']:.2f} dB", hertz(run["peak_hz"]), hertz(run["low_hz"]), hertz(run["high_hz"])]
-         for corner, run in band.items()]))
+    text += ["Band", "----", "",
+             "The -3 dB edges of the gain from the EMF by AC, under its peak and under its value at 30 MHz. The "
+             "output-DC servo lifts the gain by about a decibel near its own corner, below 1 MHz, so the edges "
+             "under the peak lie closer in than those under the 30 MHz gain.", ""]
+    rows = []
+    for corner, run in band.items():
+        level, _, low, high = centred(run)
+        rows.append([corner, f"{run['peak_db']:.2f} dB at {hertz(run['peak_hz'])}", hertz(run["low_hz"]),
+                     hertz(run["high_hz"]), f"{level:.2f} dB", hertz(low), hertz(high)])
+    text.append(rst_table(["Corner", "Peak gain", "Lower edge", "Upper edge", "Gain at 30 MHz", "Lower edge",
+                           "Upper edge"], rows))
 
     largest = {corner: run["largest_pf"] for corner, run in pad.items()}
     text += ["", "Pad capacitance", "---------------", "",
@@ -213,7 +225,8 @@ def report(runs, figures, revision):
     text.append(rst_table(["Corner", "S11 / NF at 0 pF (dB)", "At 0.5 pF", "At 1 pF", "Largest (pF)"], rows))
     text += ["", f"At every corner S11 stays within its limit with up to {min(largest.values()):.2f} pF added.", ""]
 
-    text += ["Pins", "----", "", next(iter(pins.values()))["method"], ""]
+    method = next(iter(pins.values()))["method"]
+    text += ["Pins", "----", "", method["pin_capacitance"], method["out_impedance"], ""]
     text.append(rst_table(
         ["Corner"] + [f"{pin} (fF)" for pin in PINS] + ["Out, load removed (ohm)", "Out, with load (ohm)"],
         [[corner] + [f"{run['pin_capacitance_ff'][pin]:.1f}" for pin in PINS]
@@ -263,8 +276,10 @@ def summary(figures, revision):
         line("IIP3, 29 and 31 MHz tones, EMF of each tone", {c: r["iip3_emf_mv"] for c, r in intercept.items()},
              "mV peak", "", True),
         line("Amplifier noise referred to the EMF at 30 MHz", density, "nV/rtHz", "", False),
-        line("Lower -3 dB edge of the gain", {c: r["low_hz"] / 1e6 for c, r in band.items()}, "MHz", "", False),
-        line("Upper -3 dB edge of the gain", {c: r["high_hz"] / 1e6 for c, r in band.items()}, "MHz", "", True),
+        line("Lower -3 dB edge, under the gain at 30 MHz", {c: centred(r)[2] / 1e6 for c, r in band.items()},
+             "MHz", "", False),
+        line("Upper -3 dB edge, under the gain at 30 MHz", {c: centred(r)[3] / 1e6 for c, r in band.items()},
+             "MHz", "", True),
         line("Capacitance at in keeping S11 at or under -8 dB", {c: r["largest_pf"] for c, r in pad.items()},
              "pF", "", True),
         line("Input capacitance of a digital pin, largest",

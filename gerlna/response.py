@@ -26,11 +26,12 @@ def _crossing(x0, y0, x1, y1, level):
 
 # BAND EDGES
 
-def band_edges(frequency, gain_db, drop=3.0):
+def band_edges(frequency, gain_db, drop=3.0, reference=None):
     """Peak gain, its frequency and the edges where the gain first falls drop dB under it on either side.
 
     Each edge is interpolated linearly in dB against log frequency, and is None when the gain stays within
-    drop of the peak to that end of the sweep.
+    drop of the peak to that end of the sweep. With a reference frequency, the point nearest it stands in for
+    the peak.
     """
     frequency, gain = _curve(frequency, gain_db, "the gain")
     if np.any(frequency <= 0):
@@ -38,7 +39,10 @@ def band_edges(frequency, gain_db, drop=3.0):
     if not drop > 0:
         raise ValueError(f"the drop must be positive, not {drop}")
     logarithm = np.log10(frequency)
-    peak = int(np.argmax(gain))
+    if reference is None:
+        peak = int(np.argmax(gain))
+    else:
+        peak = int(np.argmin(np.abs(logarithm - math.log10(reference))))
     level = gain[peak] - drop
 
     low = None

@@ -42,6 +42,15 @@ def test_band_edges_measure_from_a_peaking():
     assert 1000.0 < high < 10000.0
 
 
+def test_band_edges_from_a_reference_frequency():
+    frequency = np.array([1.0, 10.0, 100.0, 1000.0, 10000.0])
+    gain = np.array([-10.0, 21.0, 20.0, 18.5, 10.0])
+    level_db, level_hz, low, high = band_edges(frequency, gain, reference=120.0)
+    assert (level_db, level_hz) == (20.0, 100.0)
+    assert low == pytest.approx(10 ** (27 / 31))
+    assert high == pytest.approx(10 ** (3 + 1.5 / 8.5))
+
+
 def test_band_edges_outside_the_span_are_none():
     frequency = np.logspace(5, 8, 61)
     peak_db, _, low, high = band_edges(frequency, band_pass(frequency, 1e3, 1e10))
