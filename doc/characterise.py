@@ -7,7 +7,7 @@ import numpy as np
 # The script's own folder leads sys.path, so the plots' runs and drawing are shared
 import plots
 from gerlna.response import band_edges
-from plots import BAND, COLOURS, CORNERS, DOC, ROOT, PlotError, figure, frequency_axis, save
+from plots import BAND, COLOURS, CORNERS, DOC, PlotError, figure, frequency_axis, save
 
 RUNS = Path("build/characterise")
 CONFIG = "signoff/characterise/characterise.toml"
@@ -39,10 +39,11 @@ class Runs(plots.Runs):
 
 
 def spot(frequency, values, at):
-    place = int(np.argmin(np.abs(np.log(np.asarray(frequency) / at))))
-    if abs(frequency[place] / at - 1) > 1e-3:
+    """The curve at one frequency, interpolated on log frequency between its points."""
+    frequency = np.asarray(frequency)
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
         raise PlotError(f"no point at {at:g} Hz in a curve from {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return values[place]
+    return float(np.interp(np.log(at), np.log(frequency), values))
 
 
 def at_added(run, key, added):
@@ -244,7 +245,7 @@ def report(runs, figures, revision):
              "::", ""]
     text += [f"   {record}" for record in runs.records]
     TEXT.write_text("\n".join(text) + "\n")
-    print(f"wrote {TEXT.relative_to(ROOT)}")
+    print(f"wrote {TEXT}")
 
 
 # DATASHEET SUMMARY
@@ -301,7 +302,7 @@ def summary(figures, revision):
     head, rest = sheet.split(begin)
     _, tail = rest.split(end)
     DATASHEET.write_text(head + begin + "\n" + "\n".join(block) + end + tail)
-    print(f"wrote the typical table of {DATASHEET.relative_to(ROOT)}")
+    print(f"wrote the typical table of {DATASHEET}")
 
 
 def main():
