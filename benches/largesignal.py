@@ -1,6 +1,16 @@
 import os
 
+from gerlna import distortion
 from gerlna.bench import Amplifier, corner_from_environment, print_figures, search_reading
+
+# 1 dB POINT SEARCH
+# Two tones after the 20 mV one, each from the points so far, and the level interpolated or extrapolated from
+# the points nearest 1 dB. The tone must keep the 20 mV row's settling and window, because the gain still
+# falls through it: 5 periods after the same settling read 0.1 dB more gain at 40 and 50 mV (extraction, tt).
+# A longest step of 0.8 ns moved those gains by under 0.01 dB at half the CPU time.
+SEARCH_RUNS = 2
+SEARCH_MAX_STEP = 0.8e-9
+WIDEST_STEP = 2.5
 
 reading = search_reading()
 
@@ -12,9 +22,18 @@ with Amplifier("gerlna gain for a 20 mV and a 2 mV peak 30 MHz EMF at the produc
     large = amplifier.tone_gain(0.02)
     small = amplifier.tone_gain(0.002)
 
+    levels, drops = [0.002, 0.02], [0.0, small - large]
+    for _ in range(SEARCH_RUNS):
+        level = distortion.next_level(levels, drops, widest=WIDEST_STEP)
+        levels.append(level)
+        drops.append(small - amplifier.tone_gain(level, max_step=SEARCH_MAX_STEP))
+
+one_db = distortion.compression_estimate(levels, drops)
+
 print_figures({
     "code": result.code,
     "gain_20mv_db": large,
     "gain_2mv_db": small,
     "gain_deviation_db": abs(large - small),
+    "emf_1db_mv": one_db * 1e3,
 })

@@ -188,8 +188,8 @@ class Amplifier(_SessionBench):
     finds them, with the nodes that the trim bits switch left free.
     """
 
-    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier", warm=True):
-        text = deck(title, corner, body + ELECTRODE)
+    def __init__(self, title, corner, folder=None, body=MACRO, name="amplifier", warm=True, electrode=ELECTRODE):
+        text = deck(title, corner, body + electrode)
         if warm:
             self.session = warm_session(text, folder, name, vary=lambda first: self._flip_bits(first, corner["vdd"]))
         else:
@@ -318,11 +318,11 @@ class Amplifier(_SessionBench):
     # periods 20-50 to periods 30-60, so a shorter run would measure another gain.
     TONE_MAX_STEP = 0.4e-9
 
-    def tone_gain(self, level, periods=30, skip=30):
+    def tone_gain(self, level, periods=30, skip=30, max_step=None):
         """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
         self.session.alter("vemf_level", dc=level)
         try:
-            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=self.TONE_MAX_STEP)
+            self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=max_step or self.TONE_MAX_STEP)
             time = self.session.vector("time")
             return measure.gain_db_transient(time, self.session.vector("v(out)"), self.session.vector("v(src)"),
                                              TONE, start=skip / TONE)
