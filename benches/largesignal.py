@@ -3,11 +3,12 @@ import os
 from gerlna import distortion
 from gerlna.bench import Amplifier, corner_from_environment, print_figures, search_reading
 
-# 1 dB POINT SEARCH
-# Two tones after the 20 mV one, each from the points so far, and the level interpolated or extrapolated from
-# the points nearest 1 dB. The tone must keep the 20 mV row's settling and window, because the gain still
-# falls through it: 5 periods after the same settling read 0.1 dB more gain at 40 and 50 mV (extraction, tt).
-# A longest step of 0.8 ns moved those gains by under 0.01 dB at half the CPU time.
+# 1 DB POINT SEARCH
+# Two more tone runs after the 20 mV one, each at a level found from the points so far, and the 1 dB level
+# interpolated or extrapolated from the two points nearest it. Each run keeps the 20 mV row's settling and
+# window, because the gain still falls through the window: 5 periods after the same settling read 0.1 dB more
+# gain at 40 and 50 mV (extraction, tt). A longest step of 0.8 ns moved those gains by under 0.01 dB at about
+# half the CPU time.
 SEARCH_RUNS = 2
 SEARCH_MAX_STEP = 0.8e-9
 WIDEST_STEP = 2.5
