@@ -1,5 +1,6 @@
 import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +20,33 @@ S11_LIMIT = -8  # dB, the s11 row
 COMPRESSION_GOAL = 50  # mV peak, the stretch row compression
 SPOT = (1e6, 10e6, 30e6, 100e6)
 PINS = ("trim3", "trim2", "trim1", "trim0", "en", "test_en")
+PARALLEL = 4  # signoff sim runs at once, one ngspice thread each
+BENCHES = {"compression": "compression", "intercept": "IIP3", "noise": "noise density and NF",
+           "band": "-3 dB band", "pad": "pad capacitance", "pins": "pin capacitance, out"}
+ROWS = {"off_current": ("offcurrent", "off current"), "wake": ("wake", "wake")}
 
 
 # RUNS
 
 class Runs(plots.Runs):
+    """The plots' runs, started a few at a time up front, each once."""
+
+    def __init__(self, revision, folder):
+        super().__init__(revision, folder)
+        self.done = {}
+
+    def sim(self, uses, config, bench, corner):
+        key = (config, bench, corner)
+        if key not in self.done:
+            self.done[key] = super().sim(uses, config, bench, corner)
+        return self.done[key]
+
+    def start(self, jobs, workers=PARALLEL):
+        with ThreadPoolExecutor(workers) as pool:
+            for future in [pool.submit(self.sim, *job) for job in jobs]:
+                future.result()
+        self.records.sort()
+
     def bench(self, name, corner, uses):
         return self.arrays(uses, name, corner, config=CONFIG)
 
@@ -308,13 +331,15 @@ def summary(figures, revision):
 def main():
     revision = plots.commit()
     runs = Runs(revision, RUNS)
-    figures = {}
-    for name, uses in (("compression", "compression"), ("intercept", "IIP3"), ("noise", "noise density and NF"),
-                       ("band", "-3 dB band"), ("pad", "pad capacitance"), ("pins", "pin capacitance, out")):
-        figures[name] = {corner: runs.bench(name, corner, (uses,)) for corner in CORNERS}
-    figures["off_current"] = {corner: runs.row(("off current",), "offcurrent", "off_current", corner)
-                              for corner in CORNERS}
-    figures["wake"] = {corner: runs.row(("wake",), "wake", "wake", corner) for corner in CORNERS}
+    jobs = [((uses,), CONFIG, name, corner) for name, uses in BENCHES.items() for corner in CORNERS]
+    jobs += [((uses,), SIGNOFF, bench, corner) for bench, uses in ROWS.values() for corner in CORNERS]
+    jobs.append((("supply current",), SIGNOFF, "supply", "tt"))
+    runs.start(jobs)
+
+    figures = {name: {corner: runs.bench(name, corner, (uses,)) for corner in CORNERS}
+               for name, uses in BENCHES.items()}
+    for row, (bench, uses) in ROWS.items():
+        figures[row] = {corner: runs.row((uses,), bench, row, corner) for corner in CORNERS}
     figures["supply"] = {"tt": runs.row(("supply current",), "supply", "supply_current", "tt")}
 
     compression_plot(figures["compression"], revision)
