@@ -67,7 +67,7 @@ plots: deps gds
 	$(PYTHON) doc/plots.py
 
 characterise: deps gds
-	$(PYTHON) doc/characterise.py
+	PYTHONPATH=. $(PYTHON) doc/characterise.py
 
 clean:
 	rm -rf build

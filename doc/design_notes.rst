@@ -1031,6 +1031,61 @@ drain bars of M2's pieces are 0.4 um. These predate the power-down revision. The
 capacitance only, so no bench sees the drop along them, and no check of this project measures current
 density. It is open work for the layout.
 
+Compression at 30 MHz
+---------------------
+
+A 30 MHz tone compresses the gain by 1 dB at 43 to 52 mV peak EMF on the extracted core, so the project's
+stretch row ``compression`` (at least 50 mV) is met only at slow_hot. The ``largesignal`` bench finds the
+point by two tones beyond its 20 mV one, each placed from the drops so far and the last interpolated, which
+lands within 0.4 mV of the 11-level sweep of ``make characterise`` at every corner (search 48.0, 52.2, 43.2
+and 46.2 mV at tt, slow_hot, slow_cold and fast_cold, ``signoff sim signoff/gerlna.toml largesignal --corner
+CORNER`` at commit 9966028, extracted layout). It adds about 54 s of CPU a corner (142.7 s against 88.7 s at
+slow_hot, paired runs).
+
+The search tones keep the 30 periods of settling and the 30-period window of the 20 mV row and coarsen only
+the longest step, to 0.8 ns (under 0.006 dB). A shorter window is not safe here, because the gain is still
+falling through it: at tt, 5 periods after the same settling read 0.13 dB and 0.11 dB more gain at 40 and
+50 mV than the whole window, which would move the 1 dB point by about 2 mV.
+
+The cause is the follower M3. In a scratch transient of the schematic at tt and code 8 (47.1 mV at its 1 dB
+point), with the device currents and d2 saved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - EMF, peak
+     - I(M3)
+     - I(M2)
+     - d2
+     - out
+   * - at rest
+     - 0.115 mA
+     - 1.84 mA
+     - 0.234 V
+     - 0.488 V
+   * - 20 mV
+     - 0.008 to 0.323 mA
+     - 1.60 to 2.08 mA
+     - 0.202 to 0.260 V
+     - 0.305 to 0.699 V
+   * - 47.1 mV
+     - 0.0001 to 0.483 mA
+     - 1.29 to 2.21 mA
+     - 0.106 to 0.290 V
+     - 0.139 to 0.947 V
+
+The follower's signal current, gm3 (vy - vout) less gmb3 vout, is about 8 mS times the EMF, so on the
+falling peaks of out it nearly reaches the 0.115 mA at rest by 20 mV and M3 cuts off by the 1 dB point, where
+its mean current has risen by 85%. d2 falls to 0.11 V at the same time, which takes M2 and its cascode toward
+triode next. The two causes were not separated. The limit scales as I(M3)/gm3, so it would take M3 at a lower
+gm/Id with more current, at the same gm3 so that the trim law holds, and d2 would need more room as well. The
+supply_budget row leaves 0.16 mA (2.64 mA against 2.8 mA), and no attempt has been made, so the row stands in
+``signoff/pending``.
+
+The third-order intercept (two tones at 29 and 31 MHz, 2.5, 5 and 10 mV each, ``make characterise``) is
+90 to 100 mV peak EMF a tone at tt, slow_hot and fast_cold, and 56 mV at slow_cold, where the product bends
+between 5 and 10 mV (2.78 dB/dB against 3.07 below) as the same cut-off sets in.
+
 CPU time of the models configuration
 ------------------------------------
 
