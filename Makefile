@@ -67,7 +67,7 @@ plots: deps gds
 	$(PYTHON) doc/plots.py
 
 characterise: deps gds
-	PYTHONPATH=. $(PYTHON) doc/characterise.py
+	PYTHONPATH=. $(PYTHON) doc/characterise.py $(if $(REUSE),--reuse)
 
 clean:
 	rm -rf build

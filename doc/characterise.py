@@ -1,5 +1,6 @@
 import csv
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,8 +32,8 @@ ROWS = {"off_current": ("offcurrent", "off current"), "wake": ("wake", "wake")}
 class Runs(plots.Runs):
     """The plots' runs, started a few at a time up front, each once."""
 
-    def __init__(self, revision, folder):
-        super().__init__(revision, folder)
+    def __init__(self, revision, folder, reuse=False):
+        super().__init__(revision, folder, reuse)
         self.done = {}
 
     def sim(self, uses, config, bench, corner):
@@ -45,7 +46,8 @@ class Runs(plots.Runs):
         with ThreadPoolExecutor(workers) as pool:
             for future in [pool.submit(self.sim, *job) for job in jobs]:
                 future.result()
-        self.records.sort()
+        order = [job[0][0] for job in jobs]
+        self.records.sort(key=lambda line: (order.index(line.split("  ")[0]), CORNERS.index(line.split("  ")[1])))
 
     def bench(self, name, corner, uses):
         return self.arrays(uses, name, corner, config=CONFIG)
@@ -106,6 +108,13 @@ def hertz(value):
 
 # TABLES
 
+def wrap(line, width=110):
+    """Prose wrapped to the project's width; tables, directives and literal lines as they are."""
+    if line.startswith((" ", ".")) or len(line) <= width:
+        return line
+    return textwrap.fill(line, width, break_on_hyphens=False)
+
+
 def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -147,7 +156,7 @@ def noise_plot(noise, revision):
     factor.set_ylim(0, None)
     factor.legend(fontsize=8)
     density.set_title("Input-referred noise and noise figure, 400 ohm source, production-trim code held", fontsize=10)
-    save(fig, "noise.png", revision, runs=RECORD)
+    save(fig, "noise.png", revision, colours=32, runs=RECORD)
 
 
 def compression_plot(compression, revision):
@@ -164,9 +173,8 @@ def compression_plot(compression, revision):
     axis.set_ylabel("Gain from the EMF at 30 MHz (dB)")
     axis.grid(True, which="both", color="0.85", linewidth=0.5)
     axis.legend(fontsize=8, loc="lower left")
-    axis.set_title("Compression of a 30 MHz tone, production-trim code held, dotted 1 dB under small signal",
-                   fontsize=10)
-    save(fig, "compression.png", revision, runs=RECORD)
+    axis.set_title("Gain against the level of a 30 MHz tone, dotted 1 dB under each small-signal gain", fontsize=10)
+    save(fig, "compression.png", revision, colours=32, runs=RECORD)
 
 
 # REPORT
@@ -250,7 +258,11 @@ def report(runs, figures, revision):
     text += ["", f"At every corner S11 stays within its limit with up to {min(largest.values()):.2f} pF added.", ""]
 
     method = next(iter(pins.values()))["method"]
-    text += ["Pins", "----", "", method["pin_capacitance"], method["out_impedance"], ""]
+    text += ["Pins", "----", "", method["pin_capacitance"], "",
+             "Nearly all of a digital pin's capacitance is the extraction's wiring capacitance, much of it to the "
+             "neighbouring pins on the top edge, which count as AC ground here. The trim pins and en are static "
+             "while the macro amplifies, so this loads only the logic that drives them.", "",
+             method["out_impedance"], ""]
     text.append(rst_table(
         ["Corner"] + [f"{pin} (fF)" for pin in PINS] + ["Out, load removed (ohm)", "Out, with load (ohm)"],
         [[corner] + [f"{run['pin_capacitance_ff'][pin]:.1f}" for pin in PINS]
@@ -267,7 +279,7 @@ def report(runs, figures, revision):
     text += ["", "Runs", "----", "", "Figure, corner, commit and command, every one on the extracted layout.", "",
              "::", ""]
     text += [f"   {record}" for record in runs.records]
-    TEXT.write_text("\n".join(text) + "\n")
+    TEXT.write_text("\n".join(wrap(line) for line in text) + "\n")
     print(f"wrote {TEXT}")
 
 
@@ -282,39 +294,42 @@ def summary(figures, revision):
     reflection = {corner: at_added(run, "s11_max_db", 0) for corner, run in pad.items()}
     density = {corner: spot(run["frequency_hz"], run["en_amplifier_nv"], 30e6) for corner, run in noise.items()}
 
-    def line(name, values, unit, limit, lowest, digits=3, source="characterisation"):
+    def line(name, values, digits, unit, limit, lowest, source):
         value, corner = worst(values, lowest)
-        return [name, number(values["tt"], digits), f"{number(value, digits)} ({corner})", unit, limit, source]
+        return [name, f"{values['tt']:.{digits}f}", f"{value:.{digits}f} ({corner})", unit, limit, source]
 
     rows = [
-        line("Gain from the EMF, least over 10 to 100 MHz", gain, "dB", "at least 14 dB", True),
-        line("Noise figure, worst over 10 to 100 MHz", factor, "dB", "at most 3 dB", False),
-        line("S11 against 400 ohm, worst over 10 to 100 MHz", reflection, "dB", "at most -8 dB", False),
-        ["Supply current at 1.2 V, 27 C", number(supply["tt"][0]), "", "mA", "at most 7.5 mA", "supply row"],
-        line("Supply current with en low", {corner: value for corner, (value, _) in off.items()}, "uA",
-             "at most 1 uA", False, source="off_current row"),
-        line("Wake from a long sleep", {corner: value for corner, (value, _) in wake.items()}, "us",
-             "at most 20 us", False, source="wake row"),
-        line("EMF at 1 dB compression, 30 MHz", {c: r["emf_1db_mv"] for c, r in compression.items()},
-             "mV peak", "at least 50 mV (stretch)", True),
+        line("Gain from the EMF, least over 10 to 100 MHz", gain, 2, "dB", "at least 14 dB", True, "band"),
+        line("Noise figure, worst over 10 to 100 MHz", factor, 2, "dB", "at most 3 dB", False, "noise"),
+        line("S11 against 400 ohm, worst over 10 to 100 MHz", reflection, 2, "dB", "at most -8 dB", False,
+             "pad, nothing added"),
+        ["Supply current at 1.2 V, 27 C", f"{supply['tt'][0]:.3f}", "", "mA", "at most 7.5 mA", "supply_current row"],
+        line("Supply current with en low", {corner: value for corner, (value, _) in off.items()}, 3, "uA",
+             "at most 1 uA", False, "off_current row"),
+        line("Wake from a long sleep", {corner: value for corner, (value, _) in wake.items()}, 2, "us",
+             "at most 20 us", False, "wake row"),
+        line("EMF at 1 dB compression, 30 MHz", {c: r["emf_1db_mv"] for c, r in compression.items()}, 1,
+             "mV peak", "at least 50 mV (stretch)", True, "compression"),
         line("IIP3, 29 and 31 MHz tones, EMF of each tone", {c: r["iip3_emf_mv"] for c, r in intercept.items()},
-             "mV peak", "", True),
-        line("Amplifier noise referred to the EMF at 30 MHz", density, "nV/rtHz", "", False),
-        line("Lower -3 dB edge, under the gain at 30 MHz", {c: centred(r)[2] / 1e6 for c, r in band.items()},
-             "MHz", "", False),
-        line("Upper -3 dB edge, under the gain at 30 MHz", {c: centred(r)[3] / 1e6 for c, r in band.items()},
-             "MHz", "", True),
-        line("Capacitance at in keeping S11 at or under -8 dB", {c: r["largest_pf"] for c, r in pad.items()},
-             "pF", "", True),
+             0, "mV peak", "", True, "intercept"),
+        line("IIP3 as available power from 400 ohm", {c: r["iip3_dbm"] for c, r in intercept.items()}, 1, "dBm",
+             "", True, "intercept"),
+        line("Amplifier noise referred to the EMF at 30 MHz", density, 2, "nV/rtHz", "", False, "noise"),
+        line("Lower -3 dB edge, under the gain at 30 MHz", {c: centred(r)[2] / 1e3 for c, r in band.items()}, 0,
+             "kHz", "", False, "band"),
+        line("Upper -3 dB edge, under the gain at 30 MHz", {c: centred(r)[3] / 1e6 for c, r in band.items()}, 0,
+             "MHz", "", True, "band"),
+        line("Capacitance added at in that keeps S11 at or under -8 dB", {c: r["largest_pf"] for c, r in pad.items()},
+             2, "pF", "", True, "pad"),
         line("Input capacitance of a digital pin, largest",
-             {c: max(r["pin_capacitance_ff"].values()) for c, r in pins.items()}, "fF", "", False),
-        line("Output impedance at 30 MHz, load removed", {c: r["out_impedance_ohm"] for c, r in pins.items()},
-             "ohm", "", False),
+             {c: max(r["pin_capacitance_ff"].values()) for c, r in pins.items()}, 0, "fF", "", False, "pins"),
+        line("Output impedance at 30 MHz, load removed", {c: r["out_impedance_ohm"] for c, r in pins.items()}, 0,
+             "ohm", "", False, "pins"),
     ]
     block = [
-        f"Generated by `make characterise` at commit {revision} on the extracted layout of gerlna_core; typical "
-        "is tt, and worst is the worst of tt, slow_hot, slow_cold and fast_cold. The runs behind every figure "
-        "are listed in `doc/characterisation.rst`, with its tables by corner.",
+        wrap(f"Generated by `make characterise` at commit {revision} from the extracted layout of gerlna_core. "
+             "Typical is tt, and worst is the worst of tt, slow_hot, slow_cold and fast_cold. The last column names "
+             "the bench or row whose runs are listed in `doc/characterisation.rst`, with its tables by corner."),
         "",
         markdown_table(["Parameter", "Typ", "Worst (corner)", "Unit", "Limit", "From"], rows),
     ]
@@ -329,12 +344,24 @@ def summary(figures, revision):
 
 
 def main():
-    revision = plots.commit()
-    runs = Runs(revision, RUNS)
+    reuse = "--reuse" in sys.argv[1:]
+    if sys.argv[1:] not in ([], ["--reuse"]):
+        raise PlotError("the only option is --reuse, which redraws from the finished runs of the last call")
+    stamp = RUNS / "commit"
+    if reuse:
+        if not stamp.is_file():
+            raise PlotError(f"no {stamp} names the commit of the runs to reuse")
+        revision = stamp.read_text().strip()
+    else:
+        revision = plots.commit()
+        stamp.unlink(missing_ok=True)
+    runs = Runs(revision, RUNS, reuse)
     jobs = [((uses,), CONFIG, name, corner) for name, uses in BENCHES.items() for corner in CORNERS]
     jobs += [((uses,), SIGNOFF, bench, corner) for bench, uses in ROWS.values() for corner in CORNERS]
     jobs.append((("supply current",), SIGNOFF, "supply", "tt"))
     runs.start(jobs)
+    if not reuse:
+        stamp.write_text(revision + "\n")
 
     figures = {name: {corner: runs.bench(name, corner, (uses,)) for corner in CORNERS}
                for name, uses in BENCHES.items()}

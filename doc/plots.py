@@ -45,9 +45,12 @@ def commit():
 # RUNS
 
 class Runs:
-    def __init__(self, revision, folder=RUNS):
+    """Each run once, or with reuse the finished runs of an earlier call, which must all be there."""
+
+    def __init__(self, revision, folder=RUNS, reuse=False):
         self.revision = revision
         self.folder = folder
+        self.reuse = reuse
         self.records = []
 
     def sim(self, plots, config, bench, corner):
@@ -58,14 +61,21 @@ class Runs:
             line = f"{plot}  {corner}  {self.revision}  {text}"
             self.records.append(line)
             print(line, flush=True)
-        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if finished.returncode:
-            raise PlotError(f"{text} exited with {finished.returncode}:\n{finished.stdout}{finished.stderr}")
+        finished = ROOT / out / "finished"
+        if self.reuse:
+            if not finished.is_file() or finished.read_text() != text:
+                raise PlotError(f"no finished run of {text} to reuse")
+        else:
+            finished.unlink(missing_ok=True)
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if done.returncode:
+                raise PlotError(f"{text} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
 
         # Only an extraction backs the plots' captions
         netlist = ROOT / out / "netlists/gerlna_core.spice"
         if not netlist.is_file() or "extracted by Magic" not in netlist.read_text().split("\n", 1)[0]:
             raise PlotError(f"{text} did not simulate the extraction of gerlna_core ({netlist})")
+        finished.write_text(text)
         return ROOT / out / "spec"
 
     def arrays(self, plots, bench, corner, config=DATASHEET):

@@ -78,9 +78,9 @@ def test_summary_names_the_worst_corner(tmp_path, monkeypatch):
     text = sheet.read_text()
     assert "stale line" not in text and text.endswith("\n\nrest\n")
     line = next(line for line in text.splitlines() if line.startswith("| EMF at 1 dB compression"))
-    assert "| 45 | 44 (slow_hot) | mV peak | at least 50 mV (stretch) |" in line
+    assert "| 45.0 | 44.0 (slow_hot) | mV peak | at least 50 mV (stretch) | compression |" in line
     line = next(line for line in text.splitlines() if line.startswith("| Upper -3 dB edge"))
-    assert "| 109 | 109 (tt) | MHz |" in line
+    assert "| 109 | 109 (tt) | MHz |  | band |" in line
 
 
 def test_summary_refuses_a_sheet_without_its_markers(tmp_path, monkeypatch):
