@@ -11,6 +11,18 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole ``signoff run signoff/gerlna.toml --release`` with the compression row, three faults
+     - 13 min 42 s wall, 69.4 min of CPU (4062 s user, 102 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v make signoff RELEASE=1`` at commit a1a74d6, with ``make characterise`` sharing the
+       machine
+   * - ``make characterise`` (six benches at four corners, the off-current and wake benches at four, the supply
+       bench at tt, four runs at once)
+     - 19 min 15 s wall, 59.2 min of CPU (3516 s user, 36 s system)
+     - ``/usr/bin/time -v make characterise`` at commit a1a74d6, with the release run above sharing the machine
+   * - ``largesignal`` bench at slow_hot, before and after the 1 dB search
+     - 88.7 s and 142.7 s of CPU
+     - ``/usr/bin/time -v signoff sim signoff/gerlna.toml largesignal --corner slow_hot -j 1`` on a copy of
+       commit 08090d2 and at commit 9966028, run side by side, extracted
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, power-down design: tests, GDS, the four
        sign-off configurations with their faults, pending list
      - 921 s wall, 92.6 min of CPU (5418 s user, 137 s system), every configuration SIGNOFF PASS
