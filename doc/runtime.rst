@@ -11,6 +11,11 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the compression row and the abstract:
+       tests, GDS and abstract, the four sign-off configurations with their faults, pending list
+     - 764 s wall, 78.1 min of CPU (4582 s user, 106 s system), every configuration SIGNOFF PASS
+     - ``/usr/bin/time -v bash .ci/run`` at commit 3d48790 on this 8-core machine, with a copy of the shared
+       folder beside the clone, nothing else running. On 2 cores it would need about 40 of CI's 120 minutes.
    * - Whole ``signoff run signoff/gerlna.toml --release`` with the compression row, three faults
      - 13 min 42 s wall, 69.4 min of CPU (4062 s user, 102 s system), SIGNOFF PASS
      - ``/usr/bin/time -v make signoff RELEASE=1`` at commit a1a74d6, with ``make characterise`` sharing the
