@@ -241,7 +241,7 @@ most of the upper one. The servo lifts the gain by 0.6 to 1.5 dB between 0.5 and
 add capacitance to ground that lowers the match: S11 stays at or under -8 dB at every corner with up to
 1.2 pF added (slow_cold), and 1 pF added raises the noise figure by under 0.01 dB. A digital pin
 presents at most about 130 fF, nearly all of it wiring, and out shows 380 to 480 ohm at 30 MHz with the load
-removed.
+removed (extracted layout, `make characterise` at commit a1a74d6).
 
 ## Power-down and wake
 
