@@ -13,7 +13,7 @@ corner = corner_from_environment()
 vdd = corner["vdd"]
 folder = Path(os.environ.get("SIGNOFF_DIR") or "build/enable")
 macro = Wake("gerlna short lows on en, and power-ups with en tied high", corner, CODE, folder)
-figures = {}
+figures, stress = {}, {}
 
 # SHORT LOWS ON EN
 # From the settled macro, so every held node is at its operating point when en falls
@@ -21,11 +21,12 @@ for low in LOWS:
     stimulus = Stimulus(vdd, CODE)
     stimulus.enable = [(0.0, vdd)] + step(SLEEP, vdd, 0.0) + step(SLEEP + low, 0.0, vdd)
     rise = SLEEP + low
-    time, waves = macro.run(stimulus, rise + LIMIT + HOLD, name=f"low{low * 1e9:.0f}ns")
+    gate, time, waves = macro.stress(stimulus, rise + LIMIT + HOLD, name=f"low{low * 1e9:.0f}ns")
     settle = macro.settling(time, waves, rise)
     last = max(settle, key=settle.get)
-    print(f"* en low for {low * 1e9:.0f} ns: {last} settles last")
+    print(f"* en low for {low * 1e9:.0f} ns: {last} settles last; largest gate voltage {macro.describe(gate)}")
     figures[f"low_{low * 1e9:.0f}ns_us"] = settle[last] * 1e6
+    stress[f"low_{low * 1e9:.0f}ns_stress_v"] = gate[0]
 
 # POWER-UPS WITH EN TIED HIGH
 # The reference is up first on its own supply. en and the trim pins are driven by logic on the macro's supply,
@@ -33,10 +34,11 @@ for low in LOWS:
 for ramp in RAMPS:
     stimulus = Stimulus(vdd, CODE)
     stimulus.supply = stimulus.enable = [(0.0, 0.0), (ramp, vdd)]
-    time, waves = macro.run(stimulus, ramp + LIMIT + HOLD, name=f"ramp{ramp * 1e6:.0f}us")
+    gate, time, waves = macro.stress(stimulus, ramp + LIMIT + HOLD, name=f"ramp{ramp * 1e6:.0f}us")
     settle = macro.settling(time, waves, ramp)
     last = max(settle, key=settle.get)
-    print(f"* supply ramp of {ramp * 1e6:.0f} us: {last} settles last")
+    print(f"* supply ramp of {ramp * 1e6:.0f} us: {last} settles last; largest gate voltage {macro.describe(gate)}")
     figures[f"ramp_{ramp * 1e6:.0f}us_us"] = settle[last] * 1e6
+    stress[f"ramp_{ramp * 1e6:.0f}us_stress_v"] = gate[0]
 
-print_figures({**figures, "wake_us": max(figures.values())})
+print_figures({**figures, **stress, "wake_us": max(figures.values()), "gate_stress_v": max(stress.values())})

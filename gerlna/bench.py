@@ -63,20 +63,23 @@ def servo_copy(path=ROOT / "netlist/lna_cancel.spice"):
     return SERVO_COPY.format(parameters=" ".join(parameters))
 
 
-def cells():
-    """The core: the sign-off tool's netlist when it runs the bench, else the project's schematics.
+def cell_files():
+    """Netlists of the core: the sign-off tool's netlist when it runs the bench, else the project's schematics.
 
     Where the sign-off netlist holds only the leaf blocks, the core's schematic wires them.
     """
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
-        return "".join(f'.include "{ROOT}/netlist/{cell}.spice"\n' for cell in (*CELLS, CORE))
+        return [ROOT / f"netlist/{cell}.spice" for cell in (*CELLS, CORE)]
     if not Path(netlist).is_file():
         raise SimulationError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
-    lines = f'.include "{netlist}"\n'
-    if not re.search(rf"^\s*\.subckt\s+{CORE}\s", Path(netlist).read_text(), re.I | re.M):
-        lines += f'.include "{ROOT}/netlist/{CORE}.spice"\n'
-    return lines
+    if re.search(rf"^\s*\.subckt\s+{CORE}\s", Path(netlist).read_text(), re.I | re.M):
+        return [Path(netlist)]
+    return [Path(netlist), ROOT / f"netlist/{CORE}.spice"]
+
+
+def cells():
+    return "".join(f'.include "{path}"\n' for path in cell_files())
 
 
 def deck(title, corner, body):

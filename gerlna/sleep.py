@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 
 from gerlna import measure
-from gerlna.bench import ROOT, TONE, cells, code_levels
+from gerlna.bench import ROOT, TONE, cell_files, cells, code_levels
 from gerlna.ngspice import Session, SimulationError, corner_header
+from gerlna.stress import gate_stress, subcircuits, transistors
 
 SLEEP = 2e-6        # en low before a wake, long enough for every power-down switch to pull its node
 LIMIT = 20e-6       # the wake time that the macro is held to, after which it is used
@@ -93,13 +94,16 @@ class Stimulus:
 ABSTOL = 1e-11
 
 
+MACRO = "xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna"
+TOP = ROOT / "netlist/gerlna.spice"
+
+
 def deck(title, corner, stimulus, initial=""):
     reference = (ROOT / "benches/reference.spi").read_text()
     return (f"* {title}\n{corner_header(**corner)}.option abstol={ABSTOL:g}\n{cells()}"
-            f".include \"{ROOT}/netlist/gerlna.spice\"\n{reference}\n"
+            f".include \"{TOP}\"\n{reference}\n"
             f"* PINS\n{stimulus.pins()}\n"
-            "xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna\n"
-            "cl out 0 2p\nrl out 0 5k\n" + initial + ".end\n")
+            f"{MACRO}\ncl out 0 2p\nrl out 0 5k\n" + initial + ".end\n")
 
 
 def inner_name(names, block, net):
@@ -126,6 +130,7 @@ class Wake:
         self.code = code
         self.folder = Path(folder) if folder else None
         self.runs = 0
+        self.transistors = None
         stimulus = Stimulus(corner["vdd"], code)
         with self.session(stimulus, name="awake") as session:
             session.command("op")
@@ -154,11 +159,34 @@ class Wake:
         """One transient; the probes' waves and the time."""
         with self.session(stimulus, initial, name) as session:
             session.tran(EDGE, stop, max_step=max_step)
-            waves = {probe: session.vector(f"v({probe})") for probe in self.probes}
-            waves["pulse"] = session.vector("v(xdut.xcore.pulse)")
-            for name in ("src", "inj"):
-                waves[name] = session.vector(f"v({name})")
-            return session.vector("time"), waves
+            return self._waves(session)
+
+    def stress(self, stimulus, stop, initial="", max_step=SETTLE_STEP, name=None):
+        """One transient; the largest gate-to-source or gate-to-drain voltage of any transistor of the macro,
+        as gate_stress gives it, then the probes' waves and the time.
+
+        The gates swing within nanoseconds of an edge, where the step control takes short steps anyway: with a
+        longest step of 50 ns or 25 ns in place of 100 ns the figure moved by under 0.1 mV (extraction, tt).
+        """
+        if self.transistors is None:
+            self.transistors = transistors(subcircuits([*cell_files(), TOP]), MACRO)
+        with self.session(stimulus, initial, name) as session:
+            session.tran(EDGE, stop, max_step=max_step)
+            time, waves = self._waves(session)
+            return gate_stress(time, self.transistors, lambda node: session.vector(f"v({node})")), time, waves
+
+    def describe(self, stress):
+        """Words for a gate stress: the device, its nets and the time in the record."""
+        value, device, pair, time = stress
+        drain, gate, source = self.transistors[device]
+        return f"{device} from {gate} to {source if pair == 'gs' else drain}, {value:.3f} V at {time * 1e6:.3f} us"
+
+    def _waves(self, session):
+        waves = {probe: session.vector(f"v({probe})") for probe in self.probes}
+        waves["pulse"] = session.vector("v(xdut.xcore.pulse)")
+        for name in ("src", "inj"):
+            waves[name] = session.vector(f"v({name})")
+        return session.vector("time"), waves
 
     def settling(self, time, waves, start):
         """Each probe's settling time after start, to within TOLERANCE of its value at the end."""

@@ -1,0 +1,128 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gerlna.ngspice import SimulationError
+
+# The kit's transistors, which the flattening keeps with their drain, gate, source and bulk
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+GROUND = "0"
+
+
+def _cards(text):
+    """Lines of a netlist with continuations joined, comments and blank lines left out."""
+    cards = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise SimulationError("a netlist starts with a continuation line")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return [card.lower().split() for card in cards]
+
+
+def _instance(words):
+    """Nodes and subcircuit of an instance card: the words before the first parameter."""
+    bare = [word for word in words[1:] if "=" not in word]
+    if len(bare) < 2 or "=" in " ".join(words[1:len(bare) + 1]):
+        raise SimulationError(f"instance {words[0]} has its parameters before its nodes")
+    return bare[:-1], bare[-1]
+
+
+def subcircuits(paths):
+    """Ports and instance cards of every subcircuit defined in the files, by name."""
+    found = {}
+    for path in paths:
+        cards = _cards(Path(path).read_text())
+        name = None
+        for words in cards:
+            if words[0] == ".subckt":
+                if name is not None:
+                    raise SimulationError(f"{path}: subcircuit {words[1]} starts inside {name}")
+                name = words[1]
+                if name in found:
+                    raise SimulationError(f"{path}: subcircuit {name} is defined twice")
+                found[name] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                if name is None:
+                    raise SimulationError(f"{path}: .ends outside a subcircuit")
+                name = None
+            elif name is not None and words[0].startswith("x"):
+                found[name][1].append(words)
+        if name is not None:
+            raise SimulationError(f"{path}: subcircuit {name} has no .ends")
+    return found
+
+
+def transistors(definitions, instance):
+    """Drain, gate and source of every transistor under one instance card, by ngspice's flat names.
+
+    A net inside an instance is named by the instance path, xdut.xcore.net, as ngspice names it, and a
+    port takes the name of the net on it one level up.
+    """
+    devices = {}
+
+    def expand(words, path, nets):
+        nodes, cell = _instance(words)
+        name = f"{path}{words[0]}" if path else words[0]
+        if cell in TRANSISTORS:
+            if len(nodes) != 4:
+                raise SimulationError(f"transistor {name} has {len(nodes)} nodes, not 4")
+            devices[name] = tuple(nets(node) for node in nodes[:3])
+            return
+        if cell not in definitions:
+            return
+        ports, cards = definitions[cell]
+        if len(nodes) != len(ports):
+            raise SimulationError(f"{name} gives {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
+        outer = dict(zip(ports, (nets(node) for node in nodes)))
+
+        def inner(node):
+            if node == GROUND:
+                return GROUND
+            return outer.get(node, f"{name}.{node}")
+
+        for card in cards:
+            expand(card, f"{name}.", inner)
+
+    expand(instance.lower().split(), "", lambda node: node)
+    if not devices:
+        raise SimulationError(f"no transistor under {instance.split()[0]}")
+    return devices
+
+
+def gate_stress(time, devices, voltage):
+    """Largest gate-to-source or gate-to-drain voltage of any device over a record.
+
+    voltage gives the wave of a node by name. Returns the magnitude, the device, the terminal pair (gs or gd)
+    and the time.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("a record needs at least two time points")
+    waves = {}
+
+    def wave(node):
+        if node not in waves:
+            waves[node] = np.zeros_like(time) if node == GROUND else np.asarray(voltage(node), dtype=float)
+            if waves[node].shape != time.shape:
+                raise ValueError(f"the wave of {node} has {waves[node].size} points, the record {time.size}")
+            if not np.all(np.isfinite(waves[node])):
+                raise ValueError(f"the wave of {node} is not finite")
+        return waves[node]
+
+    worst = None
+    for name, (drain, gate, source) in sorted(devices.items()):
+        for other, pair in ((source, "gs"), (drain, "gd")):
+            across = np.abs(wave(gate) - wave(other))
+            index = int(np.argmax(across))
+            if worst is None or across[index] > worst[0]:
+                worst = (float(across[index]), name, pair, float(time[index]))
+    if worst is None:
+        raise ValueError("no device to judge")
+    return worst
