@@ -8,7 +8,8 @@ from gerlna.sleep import LEVEL, LIMIT, OFFSET, SLEEP, TONE, Stimulus, Wake, puls
 
 # STATES AT THE WAKE
 # X above and below its operating point, every other net at one rail, and the two ends of the code range,
-# where the servo's share lies furthest from its preset.
+# where the servo's share lies furthest from its preset. Gate stress counts from en rising, since before it
+# the nets relax from a start that no chip holds.
 STATES = [(OFFSET, "vdd", 15), (-OFFSET, "vss", 0), (OFFSET, "vss", 0), (-OFFSET, "vdd", 15)]
 PERIODS = 12
 
@@ -24,7 +25,7 @@ for offset, rail, code in STATES:
     name = f"x{'above' if offset > 0 else 'below'}_{rail}_code{code}"
     macro = macros[code]
     stimulus, initial, stop = macro.asleep(offset, vdd if rail == "vdd" else 0.0)
-    gate, time, waves = macro.stress(stimulus, stop, initial, name=name)
+    gate, time, waves = macro.stress(stimulus, stop, initial, name=name, start=SLEEP)
     settle = macro.settling(time, waves, SLEEP)
     last = max(settle, key=settle.get)
     end = pulse_end(time, waves["pulse"], vdd)
@@ -66,7 +67,7 @@ for code in sorted({0, 15, held}):
     for state, initial in SLEEPS.items():
         stimulus = Stimulus(vdd, code)
         stimulus.enable = [(0.0, 0.0)] + step(SLEEP, 0.0, vdd)
-        gate, _, _ = macros[code].stress(stimulus, SLEEP + LIMIT, initial, name=f"{state}_code{code}")
+        gate, _, _ = macros[code].stress(stimulus, SLEEP + LIMIT, initial, name=f"{state}_code{code}", start=SLEEP)
         print(f"* {state}, code {code}: largest gate voltage {macros[code].describe(gate)}")
         stress[f"{state}_code{code}_stress_v"] = gate[0]
 

@@ -94,7 +94,7 @@ class Stimulus:
 ABSTOL = 1e-11
 
 
-MACRO = "xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna"
+INSTANCE = "xdut vdd 0 in out iref trim3 trim2 trim1 trim0 test_en test_in en gerlna"
 TOP = ROOT / "netlist/gerlna.spice"
 
 
@@ -103,7 +103,7 @@ def deck(title, corner, stimulus, initial=""):
     return (f"* {title}\n{corner_header(**corner)}.option abstol={ABSTOL:g}\n{cells()}"
             f".include \"{TOP}\"\n{reference}\n"
             f"* PINS\n{stimulus.pins()}\n"
-            f"{MACRO}\ncl out 0 2p\nrl out 0 5k\n" + initial + ".end\n")
+            f"{INSTANCE}\ncl out 0 2p\nrl out 0 5k\n" + initial + ".end\n")
 
 
 def inner_name(names, block, net):
@@ -161,19 +161,23 @@ class Wake:
             session.tran(EDGE, stop, max_step=max_step)
             return self._waves(session)
 
-    def stress(self, stimulus, stop, initial="", max_step=SETTLE_STEP, name=None):
-        """One transient; the largest gate-to-source or gate-to-drain voltage of any transistor of the macro,
-        as gate_stress gives it, then the probes' waves and the time.
+    def stress(self, stimulus, stop, initial="", max_step=SETTLE_STEP, name=None, start=None):
+        """One transient; the largest gate-to-source or gate-to-drain voltage of any transistor of the macro
+        from start on, as gate_stress gives it, then the probes' waves and the time.
 
         The gates swing within nanoseconds of an edge, where the step control takes short steps anyway: with a
         longest step of 50 ns or 25 ns in place of 100 ns the figure moved by under 0.1 mV (extraction, tt).
         """
         if self.transistors is None:
-            self.transistors = transistors(subcircuits([*cell_files(), TOP]), MACRO)
+            self.transistors = transistors(subcircuits([*cell_files(), TOP]), INSTANCE)
         with self.session(stimulus, initial, name) as session:
             session.tran(EDGE, stop, max_step=max_step)
             time, waves = self._waves(session)
-            return gate_stress(time, self.transistors, lambda node: session.vector(f"v({node})")), time, waves
+
+            def voltage(node):
+                return session.vector(f"v({node})")
+
+            return gate_stress(time, self.transistors, voltage, start), time, waves
 
     def describe(self, stress):
         """Words for a gate stress: the device, its nets and the time in the record."""

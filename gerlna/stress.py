@@ -96,8 +96,8 @@ def transistors(definitions, instance):
     return devices
 
 
-def gate_stress(time, devices, voltage):
-    """Largest gate-to-source or gate-to-drain voltage of any device over a record.
+def gate_stress(time, devices, voltage, start=None):
+    """Largest gate-to-source or gate-to-drain voltage of any device over a record, from start on.
 
     voltage gives the wave of a node by name. Returns the magnitude, the device, the terminal pair (gs or gd)
     and the time.
@@ -105,15 +105,20 @@ def gate_stress(time, devices, voltage):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2:
         raise ValueError("a record needs at least two time points")
+    keep = np.ones(time.size, dtype=bool) if start is None else time >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than two time points from {start:g} s on")
+    judged = time[keep]
     waves = {}
 
     def wave(node):
         if node not in waves:
-            waves[node] = np.zeros_like(time) if node == GROUND else np.asarray(voltage(node), dtype=float)
-            if waves[node].shape != time.shape:
-                raise ValueError(f"the wave of {node} has {waves[node].size} points, the record {time.size}")
-            if not np.all(np.isfinite(waves[node])):
+            full = np.zeros(keep.size) if node == GROUND else np.asarray(voltage(node), dtype=float)
+            if full.shape != keep.shape:
+                raise ValueError(f"the wave of {node} has {full.size} points, the record {keep.size}")
+            if not np.all(np.isfinite(full)):
                 raise ValueError(f"the wave of {node} is not finite")
+            waves[node] = full[keep]
         return waves[node]
 
     worst = None
@@ -122,7 +127,7 @@ def gate_stress(time, devices, voltage):
             across = np.abs(wave(gate) - wave(other))
             index = int(np.argmax(across))
             if worst is None or across[index] > worst[0]:
-                worst = (float(across[index]), name, pair, float(time[index]))
+                worst = (float(across[index]), name, pair, float(judged[index]))
     if worst is None:
         raise ValueError("no device to judge")
     return worst

@@ -131,8 +131,12 @@ GROUPS.update({
     "inverter_n": ("ptap1", whole("xmatch.xswitch_n", "xmatch.xmn")),
     "inverter_p": ("ntap1", whole("xmatch.xmp", "xmatch.xswitch_p")),
     "rf_wake": ("ptap1|ntap1", whole("xmatch.xrf_wake_n", "xmatch.xrf_wake_p")),
-    "g2_wake": ("ptap1|ntap1", whole("xcancel.xg2_off", "xcancel.xrb2_wake_n", "xcancel.xrb2_wake_p")),
-    "g3_wake": ("ptap1|ntap1", whole("xadder.xg3_off", "xadder.xrb3_wake_n", "xadder.xrb3_wake_p")),
+    # The gate switches in groups of their own, so that their 5 um fingers leave the wake gates' ties where
+    # they were: centred on those fingers, the well tie grew a well wide enough to generate a buried layer.
+    "g2_clamp": ("ptap1", whole("xcancel.xg2_off")),
+    "g2_wake": ("ptap1|ntap1", whole("xcancel.xrb2_wake_n", "xcancel.xrb2_wake_p")),
+    "g3_clamp": ("ptap1", whole("xadder.xg3_off")),
+    "g3_wake": ("ptap1|ntap1", whole("xadder.xrb3_wake_n", "xadder.xrb3_wake_p")),
     "bias_n": ("ptap1", whole("xbias.xcascode_diode", "xbias.xlevel_diode", "xbias.xmirror_diode",
                               "xbias.xmirror_out")),
     "logic_n": ("ptap1", whole(*trim_logic("invn", "bufn"))),
@@ -179,17 +183,17 @@ ROWS = [
     ["res0", "logic_n", "logic_p", "servo"],
     ["mb2a", "sense", "mb2b"],
     ["wake_n", "wake_p", "switch_n", "switch_p"],
-    ["rb2", "g2_wake", "m2"],
+    ["rb2", "g2_clamp", "g2_wake", "m2"],
     ["cc2"],
     ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback", "rf_wake"],
-    ["rb3", "g3_wake", "m3", "m2b"],
+    ["rb3", "g3_clamp", "g3_wake", "m3", "m2b"],
     ["cc3"],
 ]
 GROUP_GAP = 6000
 
 # Rows pushed to the right end, next to the trunks, so that their signal tracks stay short
-RIGHT = ["rb2_g2_wake_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback_rf_wake",
-         "rb3_g3_wake_m3_m2b", "mb2a_sense_mb2b"]
+RIGHT = ["rb2_g2_clamp_g2_wake_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback_rf_wake",
+         "rb3_g3_clamp_g3_wake_m3_m2b", "mb2a_sense_mb2b"]
 
 # Bias rows whose channels run Metal4 tracks over the Metal2 ones. The signal rows keep one layer, so
 # no bias track lies over a signal track, and the channels above the g2 and g3 buses stay clear of Metal4.
@@ -210,7 +214,7 @@ UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_log
 # PRIVATE NETS
 # g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
 # reaching the gates and Rb ends below it and one Cc bottom-plate tab above it.
-PRIVATE = {"g2": "rb2_g2_wake_m2", "g3": "rb3_g3_wake_m3_m2b"}
+PRIVATE = {"g2": "rb2_g2_clamp_g2_wake_m2", "g3": "rb3_g3_clamp_g3_wake_m3_m2b"}
 BUS = 400
 
 # DRAWN END FOR END
@@ -247,8 +251,8 @@ TRUNK.update({net: 400 for net in ("d2", "out_ref", "replica_drain", "vbn2", "vb
 TRUNK_SPACE = {"y": 2400, "ain": 2400}
 # A trunk on vss parts the X nets from the Y nets, and the test pins, the enable and its controls and vdd
 # part Y from out.
-TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "en", "on", "off", "pulse", "pulse_b",
-               "vdd", "out", "vbs_drive", "vbs_load", "iref", "trim3", "trim2", "trim1", "trim0"] + [
+TRUNK_ORDER = ["in", "fb", "cin", "vss", "y", "ain", "test_in", "test_en", "en", "on", "off", "off_late", "pulse",
+               "pulse_b", "vdd", "out", "vbs_drive", "vbs_load", "iref", "trim3", "trim2", "trim1", "trim0"] + [
     "iref_gate", "preset_foot", "delay", "por_top", "por_mid",
     "gb2", "gbs", "d2", "vbn2", "vcas", "vbp2", "vg3", "pbias", "vcas_unfiltered", "replica_drain",
     "cascode_foot", "level", "out_ref", "sense_filtered", "tail", "mirror", "servo_out", "en_b",

@@ -1,5 +1,5 @@
 * lna_adder
-.subckt lna_adder y out vg3 off pulse pulse_b vdd vss
+.subckt lna_adder y out vg3 off_late pulse pulse_b vdd vss
 
 * GATE COUPLING
 * Same units as Cc2 and Rb2, the resistors 35 um long as well, so their phase errors cancel in the sum.
@@ -16,7 +16,8 @@ xrb3b g3 vg3 vss rhigh w=0.5u l=35u
 xm3 vdd g3 out vss sg13_lv_nmos w=24u l=0.3u ng=2
 
 * POWER-DOWN
-xg3_off g3 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Wide, because at a wake it sinks the current of Cc3 while Y falls
+xg3_off g3 off_late vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * WAKE
 xrb3_wake_n g3 pulse vg3 vss sg13_lv_nmos w=1u l=0.13u ng=1

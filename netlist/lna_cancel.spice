@@ -1,5 +1,5 @@
 * lna_cancel
-.subckt lna_cancel in out vbn2 vcas vbp2 vbs on off pulse pulse_b vdd vss
+.subckt lna_cancel in out vbn2 vcas vbp2 vbs on off off_late pulse pulse_b vdd vss
 
 * GATE COUPLING
 * Cc2 of about 22 pF and Rb2 of about 47 kohm. Rb2's noise at out falls as 1/(Rb2 Cc2^2), while
@@ -48,8 +48,8 @@ xcomp2 gbs vss cap_cmim w=60u l=60u
 xcomp3 gbs vdd cap_cmim w=60u l=60u
 
 * POWER-DOWN
-* Each output device's gate at its source
-xg2_off g2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Each output device's gate at its source. The g2 switch sinks the current of Cc2 while X falls at a wake.
+xg2_off g2 off_late vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xvcas_off vcas off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xgb2_off gb2 on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xgbs_off gbs on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

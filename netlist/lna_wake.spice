@@ -1,5 +1,5 @@
 * lna_wake
-.subckt lna_wake en iref_gate on off pulse pulse_b vdd vss
+.subckt lna_wake en iref_gate on off off_late pulse pulse_b vdd vss
 
 * ENABLE BUFFER
 xen_p en_inverted en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -9,6 +9,14 @@ xon_n on en_inverted vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * off drives the 60 um PMOS switch of the inverter
 xoff_p off on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xoff_n off on vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* LATE OFF
+* off_late rises with off but falls about 100 ns after it, as the long finger discharges the gate
+* capacitor. It holds g2 and g3 at vss while the woken inverter drives X and Y to their levels, a step
+* that Cc2 and Cc3 would otherwise carry below vss.
+xlate_p off_late on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlate_n off_late on vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+xlate_cap vss off_late vss vss sg13_lv_nmos w=7u l=7u ng=1
 
 * POWER-ON DETECTOR
 * hold stays high until vdd/2 turns the sense device on, near 0.8 V. The divider is cut in power-down,

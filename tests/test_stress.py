@@ -44,7 +44,7 @@ def test_a_missing_netlist_fails():
 TIME = np.linspace(0.0, 4e-9, 5)
 WAVES = {
     "g": np.array([1.0, 1.0, 1.0, 1.0, 1.0]),
-    "d": np.array([0.0, -0.2, -0.9, -0.3, 0.0]),   # 1.9 V below the gate at 2 ns
+    "d": np.array([0.0, -0.2, -0.9, -0.1, 0.0]),   # 1.9 V below the gate at 2 ns
     "p": np.array([0.0, 0.0, 0.0, 0.0, 0.0]),
     "s": np.array([1.3, 1.3, 1.3, 1.3, 1.3]),
 }
@@ -63,6 +63,14 @@ def test_the_magnitude_counts_in_both_directions_and_orders():
     for devices in ({"mn": ("0", "g", "0"), "mp": ("p", "p", "s")}, {"mp": ("p", "p", "s"), "mn": ("0", "g", "0")}):
         value, device, pair, _ = stress.gate_stress(TIME, devices, WAVES.__getitem__)
         assert (device, pair, value) == ("mp", "gs", pytest.approx(1.3))
+
+
+def test_a_peak_before_the_start_is_left_out():
+    devices = {"m1": ("d", "g", "0"), "m2": ("p", "p", "s")}
+    value, device, pair, time = stress.gate_stress(TIME, devices, WAVES.__getitem__, start=3e-9)
+    assert (device, pair, value, time) == ("m2", "gs", pytest.approx(1.3), pytest.approx(3e-9))
+    with pytest.raises(ValueError, match="fewer than two"):
+        stress.gate_stress(TIME, devices, WAVES.__getitem__, start=4e-9)
 
 
 def test_a_node_without_a_wave_fails():
