@@ -5,13 +5,13 @@ from gerlna.bench import Amplifier, corner_from_environment, print_figures, sear
 
 # 1 DB POINT SEARCH
 # Two more tone runs after the 20 mV one, each at a level found from the points so far, and the 1 dB level
-# interpolated or extrapolated from the two points nearest it. Each run keeps the 20 mV row's settling and
-# window, because the gain still falls through the window: 5 periods after the same settling read 0.1 dB more
-# gain at 40 and 50 mV (extraction, tt). A longest step of 0.8 ns moved those gains by under 0.01 dB at about
-# half the CPU time.
+# interpolated or extrapolated from the two points nearest it. Every run is read in the settled window.
 SEARCH_RUNS = 2
-SEARCH_MAX_STEP = 0.8e-9
 WIDEST_STEP = 2.5
+
+# The 2 mV reference keeps a short run. Its gain read the same within 0.002 dB from 1 us to 9 us after the tone
+# starts (extraction, tt and slow_cold), since so small a tone leaves out's DC where it is.
+SMALL_SKIP = 30
 
 reading = search_reading()
 
@@ -21,13 +21,13 @@ with Amplifier("gerlna gain for a 20 mV and a 2 mV peak 30 MHz EMF at the produc
     result = amplifier.production_trim(reading)
     amplifier.conditions(corner["vdd"], corner["temp"])
     large = amplifier.tone_gain(0.02)
-    small = amplifier.tone_gain(0.002)
+    small = amplifier.tone_gain(0.002, skip=SMALL_SKIP)
 
     levels, drops = [0.002, 0.02], [0.0, small - large]
     for _ in range(SEARCH_RUNS):
         level = distortion.next_level(levels, drops, widest=WIDEST_STEP)
         levels.append(level)
-        drops.append(small - amplifier.tone_gain(level, max_step=SEARCH_MAX_STEP))
+        drops.append(small - amplifier.tone_gain(level))
 
 one_db = distortion.compression_estimate(levels, drops)
 

@@ -195,7 +195,8 @@ def report(runs, figures, revision):
     ]
 
     text += ["Compression", "-----------", "",
-             "A 30 MHz tone of rising amplitude, gain from the EMF by transient against its value at 2 mV peak.",
+             "A 30 MHz tone of rising amplitude, gain from the EMF by transient against its value at 2 mV peak,",
+             "each read over 30 periods from 6 us after the tone starts, once out's DC servo has settled.",
              "The stretch row ``compression`` asks for at least 50 mV peak at every corner.", ""]
     text.append(rst_table(
         ["Corner", "Code", "Gain at 2 mV", "Drop at 50 mV", "Drop at 100 mV", "EMF at 1 dB compression"],

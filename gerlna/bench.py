@@ -315,14 +315,18 @@ class Amplifier(_SessionBench):
             self.session.alter("vs", acmag=1.0)
             self.set_test(False)
 
-    # Longest step of the tone's transient, 83 points a period. Against 0.2 ns it moved the 20 mV and the 2 mV
-    # gains by at most 0.0013 dB and their difference by at most 0.0004 dB, at half the CPU time (extraction,
-    # tt and fast_cold). The window stays as it is: the 20 mV gain still falls by 0.04 to 0.05 dB from
-    # periods 20-50 to periods 30-60, so a shorter run would measure another gain.
-    TONE_MAX_STEP = 0.4e-9
+    # Longest step of the tone's transient, 42 points a period. Against 0.4 ns it moved the 2 mV and the 50 mV
+    # gains by 0.004 dB alike, and their difference by under 0.001 dB (extraction, tt, window from 6 us).
+    TONE_MAX_STEP = 0.8e-9
+    # Periods before the window. A tone that compresses the gain moves out's DC servo and the coupling networks
+    # for some 4 us: at 50 mV the gain read from 1 us after the tone starts lay 0.27 dB (tt) and 0.33 dB
+    # (slow_cold) above the gain read from 8 us, and the gain read from 6 us within 0.005 dB of it
+    # (extraction, production code).
+    SETTLED = 180
 
-    def tone_gain(self, level, periods=30, skip=30, max_step=None):
-        """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point."""
+    def tone_gain(self, level, periods=30, skip=SETTLED, max_step=None):
+        """Gain from the EMF to out for a 30 MHz tone of peak level, by transient from the operating point,
+        over periods after skip."""
         self.session.alter("vemf_level", dc=level)
         try:
             self.session.tran(0.1e-9, (periods + skip) / TONE, max_step=max_step or self.TONE_MAX_STEP)
