@@ -54,8 +54,9 @@ xdet_p det_b det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdet_n det_b det vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpulse_pa pulse_b on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpulse_pb pulse_b det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpulse_na pulse_b on pulse_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpulse_nb pulse_mid det_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* on at the foot of the stack, so that awake the inner node sits at vss rather than where leakage leaves it
+xpulse_na pulse_b det_b pulse_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpulse_nb pulse_mid on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpulse_p pulse pulse_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xpulse_n pulse pulse_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends lna_wake
