@@ -142,3 +142,51 @@ At commit 5d1627c the ``enable`` bench at slow_cold_high stopped with a time ste
 ended, and so did the ``wake`` bench there once the chip reference had a 1 pF on its diode. The wake
 transients now run with a current tolerance of 10 pA (design notes, three benches after the pin change), and
 every run above went through.
+
+Gate stress
+-----------
+
+The ``wake`` and ``enable`` benches at commit b9c9155, with the switches on g2 and g3 released late, run by
+``signoff sim signoff/crossings/crossings.toml wake enable --corner CORNER``. The columns are the largest
+gate-to-source or gate-to-drain voltage of any transistor of the macro, through the wakes of the ``wake``
+bench and through the short lows and power-ups of the ``enable`` bench, against the kit's 1.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wakes (V)
+     - Short lows and power-ups (V)
+     - Wake (us)
+     - Short lows and ramps (us)
+   * - fast_hot_low
+     - 1.283
+     - 1.344
+     - 6.38
+     - 6.26
+   * - slow_fast_passives
+     - no figure
+     - 1.435
+     - no figure
+     - 6.69
+   * - fast_slow_passives
+     - 1.559
+     - 1.587
+     - 7.55
+     - 9.37
+   * - slow_cold_high
+     - 1.606
+     - 1.665
+     - 7.65
+     - 9.39
+
+Two cases are listed and not mended. At slow_cold_high the gate across Rf sees 1.665 V from pulse_b to Y as
+en falls. Going to sleep, the g3 switch pulls g3 from vg3 to vss while the inverter has already let Y float,
+so Cc3 takes Y below vss until Rf returns it to X's level. The 40 um switch pulls faster than the 1 um one
+did: on the extraction of commit a6d8814 the ``enable`` bench's largest figure at fast_cold, 1.607 V, came at
+another gate as en rose again, so the sleep entry stayed under it, while at commit b9c9155 it sets the 1.606 V
+there. At the four locked corners the figure stays inside the rating. At slow_fast_passives the
+``wake`` bench stopped in its wake from the sleep's operating point at code 6 with a time step too small at
+6.49 us, naming the chip reference's diode, just as the detector node crossed its inverter's threshold to end
+the pulse. The same deck ran through with 5 pF on the reference diode, with 2 pF on iref, or with iref from an
+ideal 20 uA source, and its cause is not found (design notes, gate stress at a wake).

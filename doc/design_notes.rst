@@ -846,8 +846,9 @@ Power-down and a fast wake
 --------------------------
 
 A low on ``en`` powers the macro down. The trim pins stay driven by the chip and the DAC is static, so a wake
-returns at the held code with nothing to restore. ``lna_wake`` buffers ``en`` into ``on`` and ``off`` and makes
-the wake pulse, and every switch sits in the block that it acts on.
+returns at the held code with nothing to restore. ``lna_wake`` buffers ``en`` into ``on`` and ``off`` and into
+``off_late``, which rises with ``off`` and falls about 100 ns after it, and makes the wake pulse. Every switch
+sits in the block that it acts on.
 
 +-------------+--------------------------------------------------+-----------------------------------------+
 | Block       | Power-down (``off`` high)                        | Wake pulse (``pulse`` high)             |
@@ -855,9 +856,10 @@ the wake pulse, and every switch sits in the block that it acts on.
 | lna_match   | series switches above Mp1 and below Mn1 open,    | gate across Rf                          |
 |             | so X and Y float on their capacitors             |                                         |
 +-------------+--------------------------------------------------+-----------------------------------------+
-| lna_cancel  | g2 and vcas to vss, gb2 and gbs to vdd           | gates across Rb2, Rfb and Rfs           |
+| lna_cancel  | g2 (on ``off_late``) and vcas to vss, gb2 and    | gates across Rb2, Rfb and Rfs           |
+|             | gbs to vdd                                       |                                         |
 +-------------+--------------------------------------------------+-----------------------------------------+
-| lna_adder   | g3 to vss                                        | gate across Rb3                         |
+| lna_adder   | g3 to vss (on ``off_late``)                      | gate across Rb3                         |
 +-------------+--------------------------------------------------+-----------------------------------------+
 | lna_bias    | iref opened from its diode; iref_gate, vbn2 and  | gate across the cascode filter; servo   |
 |             | vg3 to vss; pbias and vbp2 to vdd; servo output  | output held by the preset               |
@@ -979,6 +981,86 @@ rejection change by under 0.001 dB against the release run at 75ca320 (``signoff
 signoff/gerlna.toml BENCH --corner CORNER``, extracted, commit 50f1a81), and every crossing now runs through
 (the crossings record).
 
+Gate stress at a wake
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit rates the sg13_lv devices for at most 1.65 V from gate to source (SG13G2 Process Specification,
+Process Control Parameters), and the power-down design broke that at every wake from a long sleep. Asleep, X
+and Y float together through Rf, and leakage lifts them to 0.90 to 1.15 V over the corners against about
+0.55 V awake. When ``en`` rose, the inverter pulled Y down by up to 0.9 V within 2 ns, and Cc3 carried the
+step onto g3, which its 1 um power-down switch had just released. g3 and vg3 swung up to 0.99 V below vss
+while M3's drain sat on vdd, and Cc2 did the same to g2 and vbn2 with X held at vdd. The wake bench now
+judges the gate-to-source and gate-to-drain voltage of every transistor of the macro through each wake
+(``gate_stress`` row), and the ``enable`` bench through its short lows and power-ups
+(``gate_stress_sequences``). On the extraction of commit a6d8814 ``gate_stress`` read 2.13 V at tt, 2.00 V at
+slow_hot, 2.11 V at slow_cold and 2.31 V at fast_cold, each at M3 from g3 to its drain about 2 ns after ``en``
+rose (``signoff sim signoff/gerlna.toml wake --corner CORNER``).
+
+The switches on g2 and g3 now take ``off_late`` and hold their gates at vss while X and Y move. The hold
+alone was not enough, because a 1 um switch cannot sink Cc3's current while Y falls. In scratch copies of the
+schematic at fast_cold, code 10, with X held at vdd through the sleep, g3 fell to these lows:
+
++-----------------------------+------------------+------------+
+| g3 switch                   | Released after   | g3, lowest |
++=============================+==================+============+
+| 1 um, on ``off`` (as was)   | 1 ns             | -0.94 V    |
++-----------------------------+------------------+------------+
+| 20 um, on ``off``           | 1 ns             | -0.58 V    |
++-----------------------------+------------------+------------+
+| 1 um, released late         | 28 ns            | -0.94 V    |
++-----------------------------+------------------+------------+
+| 4 um, released late         | 30 ns            | -0.45 V    |
++-----------------------------+------------------+------------+
+| 10 um, released late        | 35 ns            | -0.21 V    |
++-----------------------------+------------------+------------+
+| 10 um, released late        | 147 ns           | -0.21 V    |
++-----------------------------+------------------+------------+
+| 20 um, released late        | 35 ns            | -0.11 V    |
++-----------------------------+------------------+------------+
+| 40 um, released late        | 43 ns            | -0.06 V    |
++-----------------------------+------------------+------------+
+
+Once the release comes after Y's step, its delay no longer matters, and the width sets what is left. The g3
+switch is 40 um and the g2 switch, whose gate sees the smaller step of X, 20 um. ``off_late`` falls as a
+0.5 um by 10 um finger discharges a 7 um square MOS capacitor, 62 to 123 ns after ``off`` over the corners on
+the schematic. In the first drawing the two switches shared their groups with the wake gates, and centred on
+their 5 um fingers the well tie of each group grew a well large enough for the kit to generate a buried layer,
+which failed NBL.a. They now have groups of their own.
+
+On the extraction (``signoff run signoff/gerlna.toml --release`` at commit b9c9155) ``gate_stress`` reads
+1.36 V at tt, 1.31 V at slow_hot, 1.34 V at slow_cold and 1.56 V at fast_cold. From the sleep's own
+operating point and with X held at either rail it reads at most 1.49 V (fast_cold, the power-on detector's
+sense device from por_mid to hold). The largest figure comes from the wake row's start with every net at vdd,
+where the servo tail's gate pbias lies 1.56 V from the tail as ``en`` rises; the gate stress of those states
+counts from that moment, since before it the nets relax from a start that no chip holds.
+``gate_stress_sequences`` reads 1.49, 1.42, 1.52 and 1.61 V at the same corners. Its largest is the PMOS of
+the gate across Rf, from pulse_b to Y, as ``en`` falls at fast_cold. Going to sleep, the wide g3 switch pulls
+g3 to vss faster than Rf brings the floating Y back, so Cc3 takes Y below vss for a moment. On the extraction
+of a6d8814 the bench's largest figure there, 1.607 V, came at another gate as ``en`` rose again after its
+short low. At the crossing slow_cold_high the sleep entry reads 1.665 V, listed in the crossings record and
+not mended. The wake row reads 6.14 to 9.18 us against 5.96 to 9.00 us before.
+The wider switches and the redrawn rows cost 0.48 dB of S11 at slow_cold (-10.25 dB against -10.73 dB in the
+release run at a1a74d6), the two not separated, and the off current at fast_cold rose to 0.115 uA from
+0.019 uA in the release run at 75ca320.
+
+On an intermediate drawing the wake bench stopped once, at slow_cold, with a time step too small at 7.32 us,
+as the pulse ended, naming the chip reference's diode as in the stops above. The same deck ran through with
+a longest step of 50 ns or 20 ns, with abstol at 1 pA, with iref from an ideal source, or with ``en`` rising
+0.1 us earlier or later, and the drawing that landed runs through at the four locked corners. At the crossing
+slow_fast_passives it stopped in the same way at the pulse's end (the crossings record). Its cause is not
+found.
+
+Inner node of the pulse gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new switches changed the order of the mismatch draws, and ``make plots`` at commit 47f2f0d stopped the
+``cancel`` bench at fast_cold sample 4 on its nodeset check: the deck found the node between the two NMOS of
+the pulse gate at 1.17582 V with its nodesets against 1.17571 V without. With ``det_b`` at the foot of that
+stack, the node had no DC path once the pulse ended and sat where subthreshold leakage left it, about a
+threshold under vdd, so any solution within some 100 uV was as good as another. ``on`` now drives the foot
+device, so the node is at vss whenever ``en`` is high, and the gate's logic is unchanged. The same sample then
+ran through (``signoff sim signoff/gerlna.toml cancel --corner fast_cold``, extracted, commit b9c9155).
+
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1034,21 +1116,38 @@ density. It is open work for the layout.
 Compression at 30 MHz
 ---------------------
 
-A 30 MHz tone compresses the gain by 1 dB at 43 to 52 mV peak EMF on the extracted core, so the project's
-stretch row ``compression`` (at least 50 mV) is met only at slow_hot. The ``largesignal`` bench finds the
-point by two tones beyond its 20 mV one, each placed from the drops so far and the last interpolated, which
-lands within 0.4 mV of the 11-level sweep of ``make characterise`` at every corner (search 48.0, 52.2, 43.2
-and 46.2 mV at tt, slow_hot, slow_cold and fast_cold, ``signoff sim signoff/gerlna.toml largesignal --corner
-CORNER`` at commit 9966028, extracted layout). It adds about 54 s of CPU a corner (142.7 s against 88.7 s at
-slow_hot, paired runs).
+A 30 MHz tone compresses the gain by 1 dB at 37.4 to 44.7 mV peak EMF on the extracted core (43.4, 42.9, 37.4
+and 44.7 mV at tt, slow_hot, slow_cold and fast_cold, ``signoff run signoff/gerlna.toml --release`` at commit
+b9c9155), so the project's stretch row ``compression`` (at least 50 mV) is missed at every locked corner. The
+``largesignal`` bench finds the point by two tones beyond its 20 mV one, each placed from the drops so far and
+the last interpolated, which lands within 0.04 mV of the 11-level sweep of ``make characterise`` at
+commit d9a6715 at every corner.
 
-The search tones keep the 30 periods of settling and the 30-period window of the 20 mV row and coarsen only
-the longest step, to 0.8 ns (under 0.006 dB). A shorter window is not safe here, because the gain is still
-falling through it: at tt, 5 periods after the same settling read 0.13 dB and 0.11 dB more gain at 40 and
-50 mV than the whole window, which would move the 1 dB point by about 2 mV.
+Every tone but the 2 mV reference is read over 30 periods from 6 us after it starts. A tone that compresses
+the gain also moves out's DC servo and the coupling networks, for some 4 us. Until commit 47f2f0d both
+benches read each gain from 1 us, before they had settled, and gave 43.2 to 52.2 mV, met at slow_hot. One
+10 us run a level, read in windows of 30 periods from each start (extraction of the tree of commit 956d79c,
+production code, 0.8 ns longest step, scratch copy of the ``largesignal`` bench's tone):
 
-The cause is the follower M3. In a scratch transient of the schematic at tt and code 8 (47.1 mV at its 1 dB
-point), with the device currents and d2 saved:
++---------------------------+-----------+-----------+-----------+-----------+-----------+
+| Gain from the EMF         | From 1 us | From 2 us | From 4 us | From 6 us | From 8 us |
++===========================+===========+===========+===========+===========+===========+
+| tt, code 8, 2 mV          | 19.638 dB | 19.638 dB | 19.638 dB | 19.638 dB | 19.638 dB |
++---------------------------+-----------+-----------+-----------+-----------+-----------+
+| tt, code 8, 50 mV         | 18.539 dB | 18.372 dB | 18.284 dB | 18.273 dB | 18.271 dB |
++---------------------------+-----------+-----------+-----------+-----------+-----------+
+| slow_cold, code 10, 50 mV | 18.955 dB | 18.786 dB | 18.658 dB | 18.632 dB | 18.627 dB |
++---------------------------+-----------+-----------+-----------+-----------+-----------+
+
+The 2 mV tone read 20.454 to 20.456 dB in every window at slow_cold, so it keeps its short run. Against a
+0.4 ns longest step the 0.8 ns one moved the 2 mV and 50 mV gains at tt by 0.004 dB alike. The bench now takes
+about 360 s of CPU a corner against about 140 s (``/usr/bin/time -v signoff sim signoff/gerlna.toml
+largesignal`` at tt and slow_cold on the tree of commit 47f2f0d, other runs sharing the machine). The 20 mV
+``large_signal`` row reads 0.095 to 0.162 dB, against 0.019 to 0.113 dB from the early reads (release run at
+a1a74d6).
+
+The cause is the follower M3. In a scratch transient of the schematic at tt and code 8, at 47.1 mV, which the
+early read took for the 1 dB point there, with the device currents and d2 saved:
 
 .. list-table::
    :header-rows: 1
@@ -1075,16 +1174,16 @@ point), with the device currents and d2 saved:
      - 0.139 to 0.947 V
 
 The follower's signal current, gm3 (vy - vout) less gmb3 vout, is about 8 mS times the EMF, so on the
-falling peaks of out it nearly reaches the 0.115 mA at rest by 20 mV and M3 cuts off by the 1 dB point, where
-its mean current has risen by 85%. d2 falls to 0.11 V at the same time, which takes M2 and its cascode toward
+falling peaks of out it nearly reaches the 0.115 mA at rest by 20 mV and M3 cuts off by 47.1 mV, where its
+mean current has risen by 85%. d2 falls to 0.11 V at the same time, which takes M2 and its cascode toward
 triode next. The two causes were not separated. The limit scales as I(M3)/gm3, so it would take M3 at a lower
 gm/Id with more current, at the same gm3 so that the trim law holds, and d2 would need more room as well. The
 supply_budget row leaves 0.16 mA (2.64 mA against 2.8 mA), and no attempt has been made, so the row stands in
 ``signoff/pending``.
 
-The third-order intercept (two tones at 29 and 31 MHz, 2.5, 5 and 10 mV each, ``make characterise``) is
-90 to 100 mV peak EMF a tone at tt, slow_hot and fast_cold, and 56 mV at slow_cold, where the product bends
-between 5 and 10 mV (2.78 dB/dB against 3.07 below) as the same cut-off sets in.
+The third-order intercept (two tones at 29 and 31 MHz, 2.5, 5 and 10 mV each, ``make characterise`` at commit
+d9a6715) is 91 to 100 mV peak EMF a tone at tt, slow_hot and fast_cold, and 56 mV at slow_cold, where the
+product grows at 2.93 dB/dB over the three levels as the same cut-off sets in.
 
 CPU time of the models configuration
 ------------------------------------

@@ -329,3 +329,29 @@ mode changes by hand. The last column names what now covers each case.
      - CPU and wall time of CI in the run-time record: 92.6 CPU-minutes and 921 s on 8 cores at commit
        819f555, the landing of the power-down design, and 78.1 CPU-minutes and 764 s at commit 3d48790, with
        the compression row and the abstract's rebuilt check.
+
+Found on the landed design
+--------------------------
+
+Runs of the landed power-down design's extraction found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At a wake from a long sleep Cc3 carried Y's fall of up to 0.9 V onto the freshly released g3, so M3
+       saw 2.31 V from gate to drain.
+     - high
+     - The g2 and g3 switches release about 100 ns late and are wider.
+     - ``gate_stress`` and ``gate_stress_sequences`` rows.
+   * - L2
+     - Compression was read 1 us after the tone started, before out's DC servo settled, about 5 mV high.
+     - medium
+     - Every large tone is read from 6 us.
+     - ``compression`` stretch row, ``large_signal`` row.

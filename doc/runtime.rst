@@ -16,10 +16,27 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
      - 764 s wall, 78.1 min of CPU (4582 s user, 106 s system), every configuration SIGNOFF PASS
      - ``/usr/bin/time -v bash .ci/run`` at commit 3d48790 on this 8-core machine, with a copy of the shared
        folder beside the clone, nothing else running. On 2 cores it would need about 40 of CI's 120 minutes.
+   * - Whole ``signoff run signoff/gerlna.toml --release`` with the gate-stress rows and the settled tone
+       reads, three faults
+     - 27 min 43 s wall, 122.5 min of CPU (7206 s user, 141 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v make signoff RELEASE=1`` at commit b9c9155, with ``make characterise`` and ``make
+       plots`` sharing the machine, so the CPU time holds their contention
+   * - ``largesignal`` bench at tt and slow_cold with the settled tone reads
+     - 362.5 s and 351.7 s of CPU
+     - ``/usr/bin/time -v signoff sim signoff/gerlna.toml largesignal --corner CORNER`` on the tree of commit
+       47f2f0d, run side by side with other benches, extracted
+   * - ``make plots`` with the gate-stress cases in the wake bench
+     - 18 min 36 s wall, 17.9 min of CPU (995 s user, 81 s system)
+     - ``/usr/bin/time -v make plots`` at commit b9c9155, with the release run and ``make characterise``
+       sharing the machine
    * - Whole ``signoff run signoff/gerlna.toml --release`` with the compression row, three faults
      - 13 min 42 s wall, 69.4 min of CPU (4062 s user, 102 s system), SIGNOFF PASS
      - ``/usr/bin/time -v make signoff RELEASE=1`` at commit a1a74d6, with ``make characterise`` sharing the
        machine
+   * - ``make characterise`` with the settled tone reads and the gate-stress cases in the wake bench
+     - 47 min 18 s wall, 178.5 min of CPU (10641 s user, 66 s system)
+     - ``/usr/bin/time -v make characterise`` at commit d9a6715, with the wake and enable benches at the four
+       crossings sharing the machine
    * - ``make characterise`` (six benches at four corners, the off-current and wake benches at four, the supply
        bench at tt, four runs at once)
      - 19 min 15 s wall, 59.2 min of CPU (3516 s user, 36 s system)
