@@ -11,6 +11,13 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
    * - Run
      - Time
      - How it was taken
+   * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the gate-stress rows and the settled
+       tone reads: tests, GDS and abstract, the four sign-off configurations with their faults, pending list
+     - 1074 s wall, 105.2 min of CPU (6196 s user, 117 s system), every configuration SIGNOFF PASS
+     - ``/usr/bin/time -v bash .ci/run`` at commit b5abc1e on this 8-core machine, with a copy of the shared
+       folder beside the clone, nothing else running. The budget of about 100 CPU-minutes is exceeded by about
+       5%: by the sums of the runs' times the settled tone reads added about 14 and the gate-stress cases about
+       11 CPU-minutes to the 78.1 of commit 3d48790. On 2 cores it would need about 55 of CI's 120 minutes.
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the compression row and the abstract:
        tests, GDS and abstract, the four sign-off configurations with their faults, pending list
      - 764 s wall, 78.1 min of CPU (4582 s user, 106 s system), every configuration SIGNOFF PASS
