@@ -1125,9 +1125,9 @@ commit d9a6715 at every corner.
 
 Every tone but the 2 mV reference is read over 30 periods from 6 us after it starts. A tone that compresses
 the gain also moves out's DC servo and the coupling networks, for some 4 us. Until commit 47f2f0d both
-benches read each gain from 1 us, before they had settled, and gave 43.2 to 52.2 mV, 1.5 to 9.3 mV above the settled figures. One
-10 us run a level, read in windows of 30 periods from each start (extraction of the tree of commit 956d79c,
-production code, 0.8 ns longest step, scratch copy of the ``largesignal`` bench's tone):
+benches read each gain from 1 us, before they had settled, and gave 43.2 to 52.2 mV, 1.5 to 9.3 mV above the
+settled figures. One 10 us run a level, read in windows of 30 periods from each start (extraction of the tree
+of commit 956d79c, production code, 0.8 ns longest step, scratch copy of the ``largesignal`` bench's tone):
 
 +---------------------------+-----------+-----------+-----------+-----------+-----------+
 | Gain from the EMF         | From 1 us | From 2 us | From 4 us | From 6 us | From 8 us |

@@ -352,7 +352,7 @@ Runs of the landed power-down design's extraction found two more cases.
      - The g2 and g3 switches release about 100 ns late and are wider.
      - ``gate_stress`` and ``gate_stress_sequences`` rows.
    * - L2
-     - Compression was read 1 us after the tone started, before out's DC servo settled, about 5 mV high.
+     - Compression was read 1 us after the tone started, before out's DC servo settled, up to 9 mV high.
      - medium
      - Every large tone is read from 6 us.
      - ``compression`` stretch row, ``large_signal`` row.
