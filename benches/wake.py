@@ -13,7 +13,6 @@ from gerlna.sleep import LEVEL, LIMIT, OFFSET, SLEEP, TONE, Stimulus, Wake, puls
 STATES = [(OFFSET, "vdd", 15), (-OFFSET, "vss", 0), (OFFSET, "vss", 0), (-OFFSET, "vdd", 15)]
 PERIODS = 12
 
-
 corner = corner_from_environment()
 vdd = corner["vdd"]
 folder = Path(os.environ.get("SIGNOFF_DIR") or "build/wake")

@@ -1,29 +1,11 @@
-import re
-from pathlib import Path
-
 import numpy as np
 
 from gerlna.ngspice import SimulationError
+from layout import netlist
 
 # The kit's transistors, which the flattening keeps with their drain, gate, source and bulk
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GROUND = "0"
-
-
-def _cards(text):
-    """Lines of a netlist with continuations joined, comments and blank lines left out."""
-    cards = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise SimulationError("a netlist starts with a continuation line")
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-    return [card.lower().split() for card in cards]
 
 
 def _instance(words):
@@ -35,28 +17,11 @@ def _instance(words):
 
 
 def subcircuits(paths):
-    """Ports and instance cards of every subcircuit defined in the files, by name."""
-    found = {}
-    for path in paths:
-        cards = _cards(Path(path).read_text())
-        name = None
-        for words in cards:
-            if words[0] == ".subckt":
-                if name is not None:
-                    raise SimulationError(f"{path}: subcircuit {words[1]} starts inside {name}")
-                name = words[1]
-                if name in found:
-                    raise SimulationError(f"{path}: subcircuit {name} is defined twice")
-                found[name] = ([word for word in words[2:] if "=" not in word], [])
-            elif words[0] == ".ends":
-                if name is None:
-                    raise SimulationError(f"{path}: .ends outside a subcircuit")
-                name = None
-            elif name is not None and words[0].startswith("x"):
-                found[name][1].append(words)
-        if name is not None:
-            raise SimulationError(f"{path}: subcircuit {name} has no .ends")
-    return found
+    """Ports and statements of every subcircuit defined in the files, by name, as the layout script reads them."""
+    try:
+        return netlist.subcircuits(paths)
+    except netlist.NetlistError as error:
+        raise SimulationError(str(error)) from None
 
 
 def transistors(definitions, instance):
@@ -77,7 +42,7 @@ def transistors(definitions, instance):
             return
         if cell not in definitions:
             return
-        ports, cards = definitions[cell]
+        ports, statements = definitions[cell]
         if len(nodes) != len(ports):
             raise SimulationError(f"{name} gives {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
         outer = dict(zip(ports, (nets(node) for node in nodes)))
@@ -87,8 +52,9 @@ def transistors(definitions, instance):
                 return GROUND
             return outer.get(node, f"{name}.{node}")
 
-        for card in cards:
-            expand(card, f"{name}.", inner)
+        for _, words in statements:
+            if words[0].startswith("x"):
+                expand(words, f"{name}.", inner)
 
     expand(instance.lower().split(), "", lambda node: node)
     if not devices:
