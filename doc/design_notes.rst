@@ -1025,7 +1025,9 @@ switch is 40 um and the g2 switch, whose gate sees the smaller step of X, 20 um.
 0.5 um by 10 um finger discharges a 7 um square MOS capacitor, 62 to 123 ns after ``off`` over the corners on
 the schematic. In the first drawing the two switches shared their groups with the wake gates, and centred on
 their 5 um fingers the well tie of each group grew a well large enough for the kit to generate a buried layer,
-which failed NBL.a. They now have groups of their own.
+which failed NBL.a. They now have groups of their own. The switches carry no DC current, only the charge of
+Cc2 and Cc3 at a wake (about 20 pC for Cc3, within nanoseconds), and ``off_late`` only gate charge, so no
+trunk carries more current than before and the current-density note below stands as it was.
 
 On the extraction (``signoff run signoff/gerlna.toml --release`` at commit b9c9155) ``gate_stress`` reads
 1.36 V at tt, 1.31 V at slow_hot, 1.34 V at slow_cold and 1.56 V at fast_cold. From the sleep's own
@@ -1144,7 +1146,9 @@ The 2 mV tone read 20.454 to 20.456 dB in every window at slow_cold, so it keeps
 about 360 s of CPU a corner against about 140 s (``/usr/bin/time -v signoff sim signoff/gerlna.toml
 largesignal`` at tt and slow_cold on the tree of commit 47f2f0d, other runs sharing the machine). The 20 mV
 ``large_signal`` row reads 0.095 to 0.162 dB, against 0.019 to 0.113 dB from the early reads (release run at
-a1a74d6).
+a1a74d6). The first ``make characterise`` after the change (commit 47f2f0d) lost its compression runs, whose
+11 tones of 7 us each outran signoff's 30-minute limit for a run on the loaded machine and were stopped. The
+characterisation's compression bench now has a 120-minute limit (commit d9a6715).
 
 The cause is the follower M3. In a scratch transient of the schematic at tt and code 8, at 47.1 mV, which the
 early read took for the 1 dB point there, with the device currents and d2 saved:

@@ -97,9 +97,9 @@ row). When en rises, a pulse made in `lna_wake` from the reference current (4.5 
 bypasses the coupling and filter resistors and presets the servo, and every bias node, X and out settle within
 9.2 us at the worst corner from a long sleep (wake row). The switches that hold the gates of M2 and M3 at vss
 release about 100 ns after the inverter wakes, so no gate-to-source or gate-to-drain voltage in the macro
-exceeds 1.57 V through a wake, or 1.61 V through the short lows and power-ups of the wake_sequences row,
-against the 1.65 V that the kit rates its sg13_lv devices for (SG13G2 Process Specification, Process Control
-Parameters). A power-up with en tied high gets the same pulse, so start-up now takes at most 8.9 us.
+exceeds 1.57 V through a wake, or 1.61 V through the short lows and power-ups of the wake_sequences row
+(gate_stress rows, extracted layout, the run above), against the 1.65 V that the kit rates its sg13_lv devices
+for (SG13G2 Process Specification, Process Control Parameters). A power-up with en tied high gets the same pulse, so start-up now takes at most 8.9 us.
 
 The macro takes 2.64 mA at tt. M2 runs near gm/Id 17, close to the follower's inversion level, and buys the
 same gm2 as the earlier 4.66 mA design from half the current. The figure of merit of equation (10) of the
