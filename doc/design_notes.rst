@@ -1146,7 +1146,7 @@ The 2 mV tone read 20.454 to 20.456 dB in every window at slow_cold, so it keeps
 about 360 s of CPU a corner against about 140 s (``/usr/bin/time -v signoff sim signoff/gerlna.toml
 largesignal`` at tt and slow_cold on the tree of commit 47f2f0d, other runs sharing the machine). The 20 mV
 ``large_signal`` row reads 0.095 to 0.162 dB, against 0.019 to 0.113 dB from the early reads (release run at
-a1a74d6). The first ``make characterise`` after the change (commit 47f2f0d) lost its compression runs, whose
+a1a74d6). ``make characterise`` at commit b9c9155 lost its compression runs, whose
 11 tones of 7 us each outran signoff's 30-minute limit for a run on the loaded machine and were stopped. The
 characterisation's compression bench now has a 120-minute limit (commit d9a6715).
 
