@@ -13,10 +13,11 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the gate-stress rows and the settled
        tone reads: tests, GDS and abstract, the four sign-off configurations with their faults, pending list
-     - 1074 s wall, 105.2 min of CPU (6196 s user, 117 s system), every configuration SIGNOFF PASS
-     - ``/usr/bin/time -v bash .ci/run`` at commit b5abc1e on this 8-core machine, with a copy of the shared
+     - 1074 s wall, 103.9 min of CPU (6115 s user, 121 s system), every configuration SIGNOFF PASS; 1074 s and
+       105.2 min (6196 s user, 117 s system) at commit b5abc1e
+     - ``/usr/bin/time -v bash .ci/run`` at commit fbbdab3 on this 8-core machine, with a copy of the shared
        folder beside the clone, nothing else running. The budget of about 100 CPU-minutes is exceeded by about
-       5%: by the sums of the runs' times the settled tone reads added about 14 and the gate-stress cases about
+       4%: by the sums of the runs' times the settled tone reads added about 14 and the gate-stress cases about
        11 CPU-minutes to the 78.1 of commit 3d48790. On 2 cores it would need about 55 of CI's 120 minutes.
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the compression row and the abstract:
        tests, GDS and abstract, the four sign-off configurations with their faults, pending list
