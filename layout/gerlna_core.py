@@ -120,7 +120,10 @@ SWITCHES = ["xbias.xref_switch", "xbias.xref_off", "xbias.xvbn2_off", "xbias.xvg
             "xbias.xservo_on_n", "xbias.xservo_on_p", "xbias.xpreset", "xbias.xpreset_idle", "xbias.xpreset_switch",
             "xbias.xpreset_sink", "xbias.xpreset_n", "xbias.xpreset_p", "xcancel.xgb2_off", "xcancel.xrfb_wake_n",
             "xcancel.xrfb_wake_p", "xcancel.xgbs_off", "xcancel.xrfs_wake_n", "xcancel.xrfs_wake_p"]
-WAKE = matching(r"xwake\.\w+")
+# The slow pull-up of off_late, with a well tie of its own, stands in the M3 row beside the g3 switch that off_late
+# drives: its 20 um finger would have made the wake row the widest, and the core wider
+LATE = ["xwake.xlate_pr", "xwake.xlate_p"]
+WAKE = [name for name in matching(r"xwake\.\w+") if name not in LATE]
 
 GROUPS = dac_groups()
 GROUPS["mb2a"], GROUPS["mb2b"] = mb2_rows()
@@ -151,6 +154,7 @@ GROUPS.update({
     "switch_p": ("ntap1", whole(*of_kind("pmos", SWITCHES))),
     "wake_n": ("ptap1", whole(*of_kind("nmos", WAKE))),
     "wake_p": ("ntap1", whole(*of_kind("pmos", WAKE))),
+    "late_p": ("ntap1", whole(*LATE)),
     "divider": (None, ["xwake.xpor_upper", "xwake.xpor_lower"]),
     "res0": (None, ["xbias.xcascode_resistor", "xbias.xlevel_resistor", "xbias.xcascode_filter"]),
     "res1": (None, ["xcancel.xrfb", "xcancel.xrfs"]),
@@ -186,14 +190,14 @@ ROWS = [
     ["rb2", "g2_clamp", "g2_wake", "m2"],
     ["cc2"],
     ["inverter_n", "inverter_p", "inject_n", "inject_p", "feedback", "rf_wake"],
-    ["rb3", "g3_clamp", "g3_wake", "m3", "m2b"],
+    ["late_p", "rb3", "g3_clamp", "g3_wake", "m3", "m2b"],
     ["cc3"],
 ]
 GROUP_GAP = 6000
 
 # Rows pushed to the right end, next to the trunks, so that their signal tracks stay short
 RIGHT = ["rb2_g2_clamp_g2_wake_m2", "inverter_n_inverter_p_inject_n_inject_p_feedback_rf_wake",
-         "rb3_g3_clamp_g3_wake_m3_m2b", "mb2a_sense_mb2b"]
+         "late_p_rb3_g3_clamp_g3_wake_m3_m2b", "mb2a_sense_mb2b"]
 
 # Bias rows whose channels run Metal4 tracks over the Metal2 ones. The signal rows keep one layer, so
 # no bias track lies over a signal track, and the channels above the g2 and g3 buses stay clear of Metal4.
@@ -214,7 +218,7 @@ UNDER = ["dac0", "dac1", "dac2", "dac3", "res1_bias_n_bias_p", "res0_logic_n_log
 # PRIVATE NETS
 # g2 and g3 take no channel track or trunk. Each is one Metal4 bus just above its device row,
 # reaching the gates and Rb ends below it and one Cc bottom-plate tab above it.
-PRIVATE = {"g2": "rb2_g2_clamp_g2_wake_m2", "g3": "rb3_g3_clamp_g3_wake_m3_m2b"}
+PRIVATE = {"g2": "rb2_g2_clamp_g2_wake_m2", "g3": "late_p_rb3_g3_clamp_g3_wake_m3_m2b"}
 BUS = 400
 
 # DRAWN END FOR END

@@ -11,11 +11,17 @@ xoff_p off on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xoff_n off on vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * LATE OFF
-* off_late rises with off but falls about 100 ns after it, as the long finger discharges the gate
-* capacitor. It holds g2 and g3 at vss while the woken inverter drives X and Y to their levels, a step
-* that Cc2 and Cc3 would otherwise carry below vss.
-xlate_p off_late on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlate_n off_late on vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+* off_late falls 50 to 90 ns after off, as the long NMOS discharges the gate capacitor. It holds g2 and g3 at
+* vss while the woken inverter drives X and Y to their levels, a step that Cc2 and Cc3 would otherwise carry
+* below vss. Going to sleep it rises through 0.4 V only 90 to 270 ns after off, as the long PMOS charges the
+* capacitor: by then g3 has begun to fall through Rb3, and Rf holds the floating Y up against Cc3, which a
+* close within nanoseconds would take to -0.34 V at ss, 1.32 V, -20 C. Each long device has its gate on a
+* rail and each switch stands on the side away from off_late, so no gate swings against off_late's
+* capacitance, small at vss.
+xlate_pr late_top vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
+xlate_p off_late on late_top vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlate_nr off_late vdd late_mid vss sg13_lv_nmos w=0.5u l=10u ng=1
+xlate_n late_mid on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlate_cap vss off_late vss vss sg13_lv_nmos w=7u l=7u ng=1
 
 * POWER-ON DETECTOR
