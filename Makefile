@@ -73,7 +73,7 @@ clean:
 	rm -rf build
 
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives slow_cold_high
-CROSSING_BENCHES := lna loop servo startup supply largesignal cancel offcurrent wake enable
+CROSSING_BENCHES := lna loop servo startup supply largesignal cancel offcurrent wake enable sleepentry
 
 crossings: deps gds
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -146,10 +146,12 @@ every run above went through.
 Gate stress
 -----------
 
-The ``wake`` and ``enable`` benches at commit b9c9155, with the switches on g2 and g3 released late, run by
-``signoff sim signoff/crossings/crossings.toml wake enable --corner CORNER``. The columns are the largest
-gate-to-source or gate-to-drain voltage of any transistor of the macro, through the wakes of the ``wake``
-bench and through the short lows and power-ups of the ``enable`` bench, against the kit's 1.65 V.
+The ``wake``, ``enable`` and ``sleepentry`` benches at commit b7d9ee0, with ``off_late`` rising slowly going
+to sleep, run by ``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER``. The columns are the
+largest gate-to-source or gate-to-drain voltage of any transistor of the macro through the wakes of the
+``wake`` bench, through the short lows and power-ups of the ``enable`` bench and as ``en`` falls on the
+settled macro at codes 0, 15 and the held code (``sleepentry``), against the kit's 1.65 V, then the latest
+wakes of the first two.
 
 .. list-table::
    :header-rows: 1
@@ -157,36 +159,43 @@ bench and through the short lows and power-ups of the ``enable`` bench, against 
    * - Crossing
      - Wakes (V)
      - Short lows and power-ups (V)
+     - Sleep entry (V)
      - Wake (us)
      - Short lows and ramps (us)
    * - fast_hot_low
-     - 1.283
-     - 1.344
-     - 6.38
-     - 6.26
+     - 1.316
+     - 1.315
+     - 1.211
+     - 6.25
+     - 5.80
    * - slow_fast_passives
-     - no figure
-     - 1.435
-     - no figure
-     - 6.69
+     - 1.320
+     - 1.320
+     - 1.212
+     - 7.41
+     - 6.41
    * - fast_slow_passives
      - 1.559
-     - 1.587
-     - 7.55
-     - 9.37
+     - 1.525
+     - 1.405
+     - 6.99
+     - 9.32
    * - slow_cold_high
      - 1.606
-     - 1.665
-     - 7.65
-     - 9.39
+     - 1.526
+     - 1.407
+     - 7.38
+     - 9.51
 
-Two cases are listed and not mended. At slow_cold_high the gate across Rf sees 1.665 V from pulse_b to Y as
-en falls. Going to sleep, the g3 switch pulls g3 from vg3 to vss while the inverter has already let Y float,
-so Cc3 takes Y below vss until Rf returns it to X's level. The 40 um switch pulls faster than the 1 um one
-did: on the extraction of commit a6d8814 the ``enable`` bench's largest figure at fast_cold, 1.607 V, came at
-another gate as en rose again, so the sleep entry stayed under it, while at commit b9c9155 it sets the 1.606 V
-there. At the four locked corners the figure stays inside the rating. At slow_fast_passives the
-``wake`` bench stopped in its wake from the sleep's operating point at code 6 with a time step too small at
-6.49 us, naming the chip reference's diode, just as the detector node crossed its inverter's threshold to end
-the pulse. The same deck ran through with 5 pF on the reference diode, with 2 pF on iref, or with iref from an
-ideal 20 uA source, and its cause is not found (design notes, gate stress at a wake).
+Every figure lies inside the rating. The largest, 1.606 V at slow_cold_high, is the servo tail's gate pbias
+against the tail as ``en`` rises from the wake row's start with every net at vdd, as at the locked corners.
+Through the short lows the largest is the long NMOS of ``off_late``'s pull-down, whose gate is on vdd, as
+``off_late`` dips about 0.2 V below vss when the pulse ends; the schematic holds it within 1 mV there. The
+``gerlna_sleep`` configuration holds the sleep entry at slow_cold_high in CI (design notes, gate stress going
+to sleep).
+
+At slow_fast_passives the ``wake`` bench now runs through. At commit b9c9155 it stopped in its wake from the
+sleep's operating point at code 6 with a time step too small at 6.49 us, naming the chip reference's diode,
+just as the detector node crossed its inverter's threshold to end the pulse. That deck ran through with 5 pF
+on the reference diode, with 2 pF on iref, or with iref from an ideal 20 uA source, and its cause was not
+found (design notes, gate stress at a wake).

@@ -847,7 +847,7 @@ Power-down and a fast wake
 
 A low on ``en`` powers the macro down. The trim pins stay driven by the chip and the DAC is static, so a wake
 returns at the held code with nothing to restore. ``lna_wake`` buffers ``en`` into ``on`` and ``off`` and into
-``off_late``, which rises with ``off`` and falls about 100 ns after it, and makes the wake pulse. Every switch
+``off_late``, which rises 90 to 270 ns after ``off`` and falls 50 to 90 ns after it, and makes the wake pulse. Every switch
 sits in the block that it acts on.
 
 +-------------+--------------------------------------------------+-----------------------------------------+
@@ -1022,8 +1022,8 @@ schematic at fast_cold, code 10, with X held at vdd through the sleep, g3 fell t
 
 Once the release comes after Y's step, its delay no longer matters, and the width sets what is left. The g3
 switch is 40 um and the g2 switch, whose gate sees the smaller step of X, 20 um. ``off_late`` falls as a
-0.5 um by 10 um finger discharges a 7 um square MOS capacitor, 62 to 123 ns after ``off`` over the corners on
-the schematic. In the first drawing the two switches shared their groups with the wake gates, and centred on
+0.5 um by 10 um finger discharges a 7 um square MOS capacitor (its rise going to sleep is in the next section).
+In the first drawing the two switches shared their groups with the wake gates, and centred on
 their 5 um fingers the well tie of each group grew a well large enough for the kit to generate a buried layer,
 which failed NBL.a. They now have groups of their own. The switches carry no DC current, only the charge of
 Cc2 and Cc3 at a wake (about 20 pC for Cc3, within nanoseconds), and ``off_late`` only gate charge, so no
@@ -1039,8 +1039,8 @@ counts from that moment, since before it the nets relax from a start that no chi
 the gate across Rf, from pulse_b to Y, as ``en`` falls at fast_cold. Going to sleep, the wide g3 switch pulls
 g3 to vss faster than Rf brings the floating Y back, so Cc3 takes Y below vss for a moment. On the extraction
 of a6d8814 the bench's largest figure there, 1.607 V, came at another gate as ``en`` rose again after its
-short low. At the crossing slow_cold_high the sleep entry reads 1.665 V, listed in the crossings record and
-not mended. The wake row reads 6.14 to 9.18 us against 5.96 to 9.00 us before.
+short low. At the crossing slow_cold_high that sleep entry read 1.665 V, which the next section mends. The
+wake row reads 6.14 to 9.18 us against 5.96 to 9.00 us before.
 The wider switches and the redrawn rows cost 0.48 dB of S11 at slow_cold (-10.25 dB against -10.73 dB in the
 release run at a1a74d6), the two not separated, and the off current at fast_cold rose to 0.115 uA from
 0.019 uA in the release run at 75ca320.
@@ -1062,6 +1062,74 @@ stack, the node had no DC path once the pulse ended and sat where subthreshold l
 threshold under vdd, so any solution within some 100 uV was as good as another. ``on`` now drives the foot
 device, so the node is at vss whenever ``en`` is high, and the gate's logic is unchanged. The same sample then
 ran through (``signoff sim signoff/gerlna.toml cancel --corner fast_cold``, extracted, commit b9c9155).
+
+Gate stress going to sleep
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.32 V, -20 C with rppd and MIM at wcs, a crossing that no locked corner covers, every entry into sleep
+put 1.665 V from pulse_b to Y on the PMOS of the gate across Rf, against the kit's 1.65 V. When ``en`` fell,
+the inverter let Y float while ``off_late`` rose with ``off``, and the 40 um g3 switch pulled g3 from its
+level to vss within a few nanoseconds. Cc3 carried that fall onto Y, which went to -0.34 V, and Rf brings Y
+back only over about Rf times Cc3, 130 ns. The 1 um switch of the earlier design had pulled g3 slowly enough
+for Rf to hold Y. The ``sleepentry`` bench judges every transistor as ``en`` falls on the settled macro at
+codes 0, 15 and the held code, and ``signoff/gerlna_sleep.toml`` holds it at that crossing
+(``gate_stress_sleep_entry`` row). It read 1.6647 V on the extraction at commit e8b64e7, about 5 ns after
+``en`` fell (``signoff sim signoff/gerlna_sleep.toml sleepentry --corner slow_cold_high``).
+
+The switches need their width at a wake only, so ``off_late`` now rises slowly. Going to sleep, g3 first falls
+through Rb3 towards vg3, which its own switch has pulled to vss, and the switches close on what is left.
+Scratch copies of the schematic at the same crossing, code 10, found the form of the pull-up (``en`` falling
+on the settled macro, a 2 us record):
+
++----------------------------------------------------------+-------------+---------+---------------------------+
+| Pull-up of ``off_late``                                  | Step of     | Y,      | Largest gate voltage      |
+|                                                          | ``off_late``| lowest  |                           |
++==========================================================+=============+=========+===========================+
+| 1 um PMOS on ``on`` (as was)                             | to vdd      | -0.35 V | 1.668 V, test gate PMOS,  |
+|                                                          |             |         | en_b to Y                 |
++----------------------------------------------------------+-------------+---------+---------------------------+
+| 0.5 by 40 um PMOS on ``on``                              | -0.50 V     | +0.14 V | 1.945 V, g3 switch, gate  |
+|                                                          |             |         | to drain                  |
++----------------------------------------------------------+-------------+---------+---------------------------+
+| short switch on ``on``, then 0.5 by 20 um PMOS, gate on  | -0.11 V     | -0.01 V | 1.542 V, g3 switch        |
+| vss, to ``off_late``; short switch at the NMOS's foot    |             |         |                           |
++----------------------------------------------------------+-------------+---------+---------------------------+
+| the same with 0.5 by 40 um                               | -0.26 V     | +0.15 V | 1.659 V, g3 switch        |
++----------------------------------------------------------+-------------+---------+---------------------------+
+| 0.5 by 20 um PMOS, gate on vss, from vdd, then the short | +0.15 V     | -0.01 V | 1.440 V, pulse gate's     |
+| switch to ``off_late``; short switch at the NMOS's foot  |             |         | detector inverter, det to |
+| (kept)                                                   |             |         | det_b, as ``en`` falls    |
++----------------------------------------------------------+-------------+---------+---------------------------+
+
+A long device whose gate swings, or whose channel forms as the step comes, moves ``off_late`` while it sits
+near vss, where its MOS capacitor holds little charge: the long NMOS's gate charge as ``on`` fell, and the long
+PMOS's channel charge as it turned on. With each long device's gate on a rail and each switch between it and
+the rest, ``off_late`` steps up by some 0.15 V and then rises through 0.4 V 90 to 270 ns after ``en`` falls,
+and falls through it 50 to 90 ns after ``en`` rises (schematic, the four locked corners and the crossing). A
+0.15 um wide PMOS of 10 um would have kept the wake row's width, but the drawing cannot contact a diffusion
+that narrow, and at 20 um the wake row would have made the core 311.5 um wide. The PMOS and its switch stand
+in a group of their own in the M3 row. The core is 289.2 by 345.1 um, 99,794 um2 (``core_area`` row,
+extracted, against 100,000 um2). The new devices carry only gate charge, so no trunk's current changes.
+
+On the extraction (``signoff run signoff/gerlna.toml --release`` at commit b7d9ee0, SIGNOFF PASS)
+``gate_stress`` reads 1.39, 1.32, 1.34 and 1.56 V at tt, slow_hot, slow_cold and fast_cold, and
+``gate_stress_sequences`` 1.39, 1.32, 1.32 and 1.52 V against 1.49, 1.42, 1.52 and 1.61 V at b9c9155. The
+sleep entry alone reads 1.28, 1.21, 1.21 and 1.40 V at those corners (``benches/sleepentry.py`` run with each
+corner's header and extracted netlist from ``signoff sim``, on the tree of b7d9ee0) and 1.407 V at
+slow_cold_high (``signoff run signoff/gerlna_sleep.toml``), where its largest is now the reset inverter's edge
+against vss. Through the wakes and short lows the largest figure at most corners is now the long NMOS of
+``off_late``'s pull-down, whose gate is on vdd, as ``off_late`` dips up to 0.2 V below vss when the pulse
+ends: in the extraction its trunk has 70 fF to the trunk of ``pulse`` beside it, and the schematic holds it
+within 1 mV. The NMOS of the pull-down had its gate on ``on``, high while awake, before.
+
+The wake row reads 5.66 to 8.54 us against 6.14 to 9.18 us at b9c9155, a change whose cause was not
+separated, and wake_sequences 8.05 to 10.86 us. The new devices reorder the mismatch draws, so the sampled
+rows moved: held_cancellation's worst sample reads 26.49 dB against 24.70 dB, cancellation 29.49 dB against
+29.02 dB, nf_mismatch 1.620 dB against 1.633 dB, servo_share 0.266 mA against 0.261 mA and bias_match 3.27%
+against 3.05%. Start-up reads at most 8.72 us against 8.93 us, wake_gain 0.089 dB against 0.113 dB, and the
+off current at fast_cold 0.105 uA against 0.115 uA. Every other row's worst figure moved by under 0.01 dB,
+0.03 degrees, 0.01 us, 0.01 mV, 0.001 mS or 0.003 per mW, and every row holds where it held. At ff, 1.32 V, 85 C the off current reads
+1.53 uA against 1.59 uA (``signoff run signoff/gerlna_leakage.toml`` at b7d9ee0).
 
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

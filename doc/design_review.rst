@@ -334,7 +334,7 @@ mode changes by hand. The last column names what now covers each case.
 Found on the landed design
 --------------------------
 
-Runs of the landed power-down design's extraction found two more cases.
+Runs of the landed power-down design's extraction found three more cases.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +356,9 @@ Runs of the landed power-down design's extraction found two more cases.
      - medium
      - Every large tone is read from 6 us.
      - ``compression`` stretch row, ``large_signal`` row.
+   * - L3
+     - Entering sleep at ss, 1.32 V, -20 C, the g3 switch dropped g3 at once; Cc3 took the floating Y to
+       -0.34 V, 1.665 V across the Rf gate.
+     - low
+     - off_late rises through a long PMOS.
+     - ``gate_stress_sleep_entry`` row.

@@ -24,6 +24,18 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
      - 764 s wall, 78.1 min of CPU (4582 s user, 106 s system), every configuration SIGNOFF PASS
      - ``/usr/bin/time -v bash .ci/run`` at commit 3d48790 on this 8-core machine, with a copy of the shared
        folder beside the clone, nothing else running. On 2 cores it would need about 40 of CI's 120 minutes.
+   * - Whole ``signoff run signoff/gerlna.toml --release`` with ``off_late`` rising slowly, three faults
+     - 45 min 58 s wall, 186.6 min of CPU (11022 s user, 172 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v make signoff RELEASE=1`` at commit b7d9ee0, with ``make characterise``, ``make plots``
+       and the crossings' wake and enable benches sharing the machine (a load of 12 to 17 on 8 cores), so the
+       CPU time holds their contention
+   * - ``signoff run signoff/gerlna_sleep.toml``: the ``sleepentry`` bench at one corner, codes 0, 15 and the
+       held code
+     - 2 min 46 s wall, 1.8 min of CPU (104 s user, 2 s system), SIGNOFF PASS
+     - ``/usr/bin/time -v signoff run signoff/gerlna_sleep.toml`` at commit b7d9ee0, beside the release run
+   * - ``make plots`` at commit b7d9ee0
+     - 35 min 42 s wall, 30.2 min of CPU (1722 s user, 89 s system)
+     - ``/usr/bin/time -v make plots``, with the release run and ``make characterise`` sharing the machine
    * - Whole ``signoff run signoff/gerlna.toml --release`` with the gate-stress rows and the settled tone
        reads, three faults
      - 27 min 43 s wall, 122.5 min of CPU (7206 s user, 141 s system), SIGNOFF PASS
