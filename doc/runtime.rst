@@ -33,6 +33,10 @@ transistors (one a finger) and 837 wiring capacitors, against 402 and 778 before
        held code
      - 2 min 46 s wall, 1.8 min of CPU (104 s user, 2 s system), SIGNOFF PASS
      - ``/usr/bin/time -v signoff run signoff/gerlna_sleep.toml`` at commit b7d9ee0, beside the release run
+   * - ``make characterise`` at commit b7d9ee0
+     - 1 h 34 min 6 s wall, 248.5 min of CPU (14830 s user, 81 s system)
+     - ``/usr/bin/time -v make characterise``, with the release run, ``make plots``, the crossings' benches
+       and a CI run sharing the machine for most of it
    * - ``make plots`` at commit b7d9ee0
      - 35 min 42 s wall, 30.2 min of CPU (1722 s user, 89 s system)
      - ``/usr/bin/time -v make plots``, with the release run and ``make characterise`` sharing the machine
