@@ -1131,6 +1131,18 @@ off current at fast_cold 0.105 uA against 0.115 uA. Every other row's worst figu
 0.03 degrees, 0.01 us, 0.01 mV, 0.001 mS or 0.003 per mW, and every row holds where it held. At ff, 1.32 V, 85 C the off current reads
 1.53 uA against 1.59 uA (``signoff run signoff/gerlna_leakage.toml`` at b7d9ee0).
 
+With this change two benches stop on the schematic at fast_cold, though every extracted run goes through
+(the release run and CI above). The ``enable`` bench's 20 us supply ramp stops with a time step too small at
+15.43 us, naming the chip reference's diode, as the detector node crosses its inverter's threshold to end the
+pulse, where the stops of the sections on the three benches after the pin change and on gate stress at a wake
+came; the same deck run to 15.5 us in place of 45 us goes through. The ``wake`` bench's tone run stops at its own last point, 7.8947 us, naming vdd's branch; run
+from the same deck with its end 4e-18 s earlier or 3e-15 s later, it goes through. Neither cause is found.
+On the schematic before the change both benches ran through at fast_cold (``signoff sim signoff/gerlna.toml
+wake --corner fast_cold --schematic`` and the same for ``enable``, at e8b64e7 and at b7d9ee0). On the schematic
+at slow_cold_high with the sign-off's reltol of 1e-4, the operating point of the macro asleep (``en`` low from
+the start) fails before and after the change: gmin and source stepping fail, the resistor models warn of
+voltages beyond their vmax, and every node ends at NaN. The extraction converges there.
+
 Figures of the power-down release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
