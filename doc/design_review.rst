@@ -329,8 +329,8 @@ mode changes by hand. The last column names what now covers each case.
      - CPU and wall time of CI in the run-time record: 92.6 CPU-minutes and 921 s on 8 cores at commit
        819f555, the landing of the power-down design, 78.1 CPU-minutes and 764 s at commit 3d48790, with
        the compression row and the abstract's rebuilt check, 103.9 CPU-minutes and 1074 s at commit
-       fbbdab3, with the gate-stress rows and the settled tone reads, and 180.4 CPU-minutes and 1797 s at
-       commit 928b54a on a machine 1.83 times slower on the same bench, with the sleep-entry configuration.
+       fbbdab3, with the gate-stress rows and the settled tone reads, and 170.9 CPU-minutes and 1761 s at
+       commit 75f0f34 on a machine 1.83 times slower on the same bench, with the sleep-entry configuration.
 
 Found on the landed design
 --------------------------

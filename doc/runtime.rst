@@ -14,13 +14,14 @@ held 457 and 837, and 402 and 778 before.
      - How it was taken
    * - Whole CI (``.ci/run``) on a clean clone with an empty HOME, with the sleep-entry configuration: tests,
        GDS and abstract, the five sign-off configurations with their faults, pending list
-     - 1797 s wall, 180.4 min of CPU (10676 s user, 151 s system), every configuration SIGNOFF PASS
-     - ``/usr/bin/time -v bash .ci/run`` at commit 928b54a on an 8-core machine (Xeon at 2.0 GHz, one thread
+     - 1761 s wall, 170.9 min of CPU (10089 s user, 165 s system), every configuration SIGNOFF PASS; 1797 s
+       and 180.4 min (10676 s user, 151 s system) at commit 928b54a
+     - ``/usr/bin/time -v bash .ci/run`` at commit 75f0f34 on an 8-core machine (Xeon at 2.0 GHz, one thread
        a core), with a copy of the shared folder beside the clone, nothing else running. This machine is
        slower than the one of the rows below: the ``largesignal`` bench at tt alone took 663.7 s of CPU here
-       at commit 928b54a against 362.5 s there at 47f2f0d, a factor of 1.83, close to the 1.74 between the two
-       CI runs. The budget of about 100 CPU-minutes is exceeded by 80% here; on 2 cores the run would need
-       about 90 of CI's 120 minutes. The ``gerlna_sleep`` configuration adds about 1.8 CPU-minutes.
+       at commit 928b54a against 362.5 s there at 47f2f0d, a factor of 1.83, close to the 1.74 between the CI
+       runs at 928b54a and fbbdab3. The budget of about 100 CPU-minutes is exceeded by 71% here; on 2 cores
+       the run would need about 86 of CI's 120 minutes. The ``gerlna_sleep`` configuration adds about 1.8 CPU-minutes.
    * - ``largesignal`` bench at tt, alone
      - 11 min 6 s wall, 663.7 s of CPU (664 s user, 3 s system)
      - ``/usr/bin/time -v signoff sim signoff/gerlna.toml largesignal --corner tt`` at commit 928b54a, nothing
