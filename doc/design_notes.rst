@@ -847,8 +847,8 @@ Power-down and a fast wake
 
 A low on ``en`` powers the macro down. The trim pins stay driven by the chip and the DAC is static, so a wake
 returns at the held code with nothing to restore. ``lna_wake`` buffers ``en`` into ``on`` and ``off`` and into
-``off_late``, which rises 90 to 270 ns after ``off`` and falls 50 to 90 ns after it, and makes the wake pulse. Every switch
-sits in the block that it acts on.
+``off_late``, which rises 90 to 270 ns after ``off`` and falls 50 to 90 ns after it (schematic, gate stress
+going to sleep below), and makes the wake pulse. Every switch sits in the block that it acts on.
 
 +-------------+--------------------------------------------------+-----------------------------------------+
 | Block       | Power-down (``off`` high)                        | Wake pulse (``pulse`` high)             |
@@ -1078,7 +1078,8 @@ codes 0, 15 and the held code, and ``signoff/gerlna_sleep.toml`` holds it at tha
 
 The switches need their width at a wake only, so ``off_late`` now rises slowly. Going to sleep, g3 first falls
 through Rb3 towards vg3, which its own switch has pulled to vss, and the switches close on what is left.
-Scratch copies of the schematic at the same crossing, code 10, found the form of the pull-up (``en`` falling
+Scratch copies of the schematic netlists of e8b64e7, with only the pull-up changed, at the same crossing,
+code 10, found the form of the pull-up (``en`` falling
 on the settled macro, a 2 us record):
 
 +----------------------------------------------------------+-------------+---------+---------------------------+
@@ -1105,7 +1106,8 @@ A long device whose gate swings, or whose channel forms as the step comes, moves
 near vss, where its MOS capacitor holds little charge: the long NMOS's gate charge as ``on`` fell, and the long
 PMOS's channel charge as it turned on. With each long device's gate on a rail and each switch between it and
 the rest, ``off_late`` steps up by some 0.15 V and then rises through 0.4 V 90 to 270 ns after ``en`` falls,
-and falls through it 50 to 90 ns after ``en`` rises (schematic, the four locked corners and the crossing). A
+and falls through it 50 to 90 ns after ``en`` rises (scratch transients of the schematic netlists of b7d9ee0, outside the project's benches, with ngspice's default tolerances, at the four locked corners and the
+crossing, code 10). A
 0.15 um wide PMOS of 10 um would have kept the wake row's width, but the drawing cannot contact a diffusion
 that narrow, and at 20 um the wake row would have made the core 311.5 um wide. The PMOS and its switch stand
 in a group of their own in the M3 row. The core is 289.2 by 345.1 um, 99,794 um2 (``core_area`` row,

@@ -98,7 +98,8 @@ row). When en rises, a pulse made in `lna_wake` from the reference current (4.5 
 bypasses the coupling and filter resistors and presets the servo, and every bias node, X and out settle within
 8.6 us at the worst corner from a long sleep (wake row). The switches that hold the gates of M2 and M3 at vss
 release 50 to 90 ns after en rises, and close 90 to 270 ns after en falls, once M3's gate has begun to fall
-through Rb3 (schematic). At the four locked corners no gate-to-source or gate-to-drain voltage in the macro
+through Rb3 (schematic, scratch transients recorded in the design notes, gate stress going to sleep). At
+the four locked corners no gate-to-source or gate-to-drain voltage in the macro
 exceeds 1.57 V through a wake, or 1.53 V through the short lows and power-ups of the wake_sequences row
 (gate_stress and gate_stress_sequences rows, extracted layout, the run above). At ss, 1.32 V, -20 C with rppd
 and MIM at wcs an entry into sleep reaches 1.41 V (gate_stress_sleep_entry row, `signoff run

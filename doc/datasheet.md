@@ -255,7 +255,8 @@ pulled to vss by the load. The trim pins stay driven and the DAC is static, so n
 The gates of M2 and M3 are held at vss by switches that release 50 to 90 ns after en rises, once the inverter
 has driven X and Y to their levels, so the coupling capacitors cannot carry that step below vss. Going to sleep
 they close only 90 to 270 ns after en falls, once the gate of M3 has begun to fall through Rb3, so Cc3 cannot
-take the floating Y below vss either.
+take the floating Y below vss either (both timings from scratch transients of the schematic at b7d9ee0, design
+notes, gate stress going to sleep).
 
 A rising en, or a power-up with en tied high, starts a wake pulse in `lna_wake`. While en is low, and while
 its power-on detector holds (vdd below about 0.8 V), the pulse's delay capacitor is held at vdd, so a low on
